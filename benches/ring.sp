@@ -1,0 +1,90 @@
+* Ring testbench: start from the held phase, then fast and slow frequency
+
+* Models and blocks for running by hand
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/start_rx.spice
+.include ../spice/sro_ring.spice
+.include ../spice/ring_buf.spice
+.param vdd=1.8
+
+* Supply through 1 Ohm
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+
+* Start, 100 ps edge through 1 kOhm
+vstart start_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rstart start_src start 1k
+
+* Clear, high for the first nanosecond to reset the latches, then low
+vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rclear clear_src clear_in 1k
+xclear clear_in 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
+
+* Frequency control, fast until 22 ns, then slow
+vfast fast_src 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
+rfast fast_src fast_in 1k
+xfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+
+* Blocks
+xrx start clear start_fast run start_level vdd 0 start_rx
+xring start_fast run fast tap tapb vdd 0 sro_ring
+xbuf tap ring_clk vdd 0 ring_buf
+xdummy tapb dummy_clk vdd 0 ring_buf
+
+* Logic inputs on run and start_level
+xrunload run 0 0 vdd vdd run_load sky130_fd_sc_hd__inv_1
+xlevelload start_level 0 0 vdd vdd level_load sky130_fd_sc_hd__inv_1
+
+* Clock loads, 27 fF of inputs for 14 flip-flop clock pins
+xclk1 ring_clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_4
+xclk2 ring_clk 0 0 vdd vdd clk2 sky130_fd_sc_hd__inv_4
+xclk3 ring_clk 0 0 vdd vdd clk3 sky130_fd_sc_hd__inv_4
+xdum1 dummy_clk 0 0 vdd vdd dum1 sky130_fd_sc_hd__inv_4
+xdum2 dummy_clk 0 0 vdd vdd dum2 sky130_fd_sc_hd__inv_4
+xdum3 dummy_clk 0 0 vdd vdd dum3 sky130_fd_sc_hd__inv_4
+
+* Wire estimates, clock nets
+cwclk ring_clk 0 10f
+cwdum dummy_clk 0 10f
+
+* Step of 10 ps, also the largest internal step
+* Against a 2 ps step this reads the ratio 0.4% low and the first edge 0.1 ps
+* late at typical, and runs about 3.5 times faster.
+.tran 10p 50n 0 10p
+
+.control
+run
+let half = v(vsrc)[0] / 2
+
+* First edge, window of 1 ns after the Start pin crossing
+* The probe adds a full step just after the window, so that a ring that never
+* starts gives the window's length instead of a failed measure.
+meas tran t_pin when v(start)=$&half rise=1 > /dev/null
+let probe = v(tap) + 2 * half * (time gt (t_pin + 1.05n))
+meas tran t_tap when probe=$&half rise=1 from=$&t_pin > /dev/null
+let first_edge_ps = 1e12 * (t_tap - t_pin)
+if first_edge_ps > 1000
+  let first_edge_ps = 1000
+end
+print first_edge_ps
+
+* Frequencies, 4 fast and 3 slow periods after settling
+* A missing edge leaves a time at 0, and no ratio is printed.
+let t_fast_first = 0
+let t_fast_last = 0
+let t_slow_first = 0
+let t_slow_last = 0
+meas tran t_fast_first when v(tap)=$&half rise=1 from=6n > /dev/null
+meas tran t_fast_last when v(tap)=$&half rise=5 from=6n > /dev/null
+meas tran t_slow_first when v(tap)=$&half rise=1 from=26n > /dev/null
+meas tran t_slow_last when v(tap)=$&half rise=4 from=26n > /dev/null
+if t_fast_last > t_fast_first
+  if t_slow_last > t_slow_first
+    let ratio = (4 / (t_fast_last - t_fast_first)) / (3 / (t_slow_last - t_slow_first))
+    print ratio
+  end
+end
+.endc
+
+.end

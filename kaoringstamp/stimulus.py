@@ -1,0 +1,157 @@
+# Macro testbench decks
+
+import os
+from pathlib import Path
+
+from . import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = ROOT / "build/spice/sky130_fd_sc_hd.spice"
+VIEWS = {
+    "rtl": ROOT / "spice/conv_ctrl_cosim.spice",
+    "cells": ROOT / "build/spice/conv_ctrl.spice",
+}
+VVP = ROOT / "build/rtl/conv_ctrl_cosim.vvp"
+
+T_REF = 10e-9
+FIRST_CLOCK = 5e-9
+EDGE = 100e-12
+RESET_RELEASE = 20.05e-9
+COUNT_RING = [f"count_ring_{bit}" for bit in range(5, -1, -1)]
+COUNT_REF = [f"count_ref_{bit}" for bit in range(2, -1, -1)]
+PINS = ["start", "clk_ref", "rst_n", "test", *COUNT_RING, *COUNT_REF, "count_valid", "done", "div_out"]
+SAVED = ["start", "clk_ref", "count_valid", "done", *COUNT_RING, *COUNT_REF, "div_out"]
+
+
+def clock_edge(index):
+    """Time of the 50% crossing of rising clk_ref edge number index at the source."""
+    return FIRST_CLOCK + EDGE / 2 + index * T_REF
+
+
+def _ramp(node):
+    return f"min(max((time - v({node}) * 1e-9) / {EDGE:g}, 0), 1)"
+
+
+def deck(title, view, header, netlist, vdd, t_end, pulses, test=None, extra_saves=(), control=(), max_step=10e-12):
+    """One transient of the whole macro.
+
+    pulses: Start pulses as (rise, fall) times of the source ramps' midpoints, in seconds.
+    The source nodes t_rise<k> and t_fall<k> hold these times in ns, so a control block
+    can move a pulse with alter while a run is stopped.
+    test: (on, off) times of the TEST pin, or None.
+    max_step: the largest time step. At 10 ps the sweep's phases agree within 1.4 ps at typical;
+    at 20 ps they spread over about 7 ps, and a run with the logic as transistors is twice as fast.
+    """
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}; the views are {', '.join(VIEWS)}")
+    if not pulses:
+        raise ValueError("a run needs at least one Start pulse")
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT / "spice/kaoringstamp.spice"}"',
+        f'.include "{VIEWS[view]}"',
+        "",
+        "* Supply through 1 Ohm; the loads on the pins have their own",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        "vload vdd_load 0 {vdd}",
+        "",
+        "* Reference clock, 100 MHz, 100 ps edges through 200 Ohm",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_CLOCK:g} {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:g} {T_REF:g})",
+        "rclk clk_source clk_ref 200",
+        "",
+        "* Start pulses, 100 ps edges through 1 kOhm",
+    ]
+    terms = []
+    for index, (rise, fall) in enumerate(pulses, 1):
+        if not fall > rise + 2 * EDGE:
+            raise ValueError(f"Start pulse {index} falls at {fall:g} s, before it has risen at {rise:g} s")
+        # Ramps start half an edge early, so the midpoint falls on the given time
+        lines += [f"vt_rise{index} t_rise{index} 0 dc {(rise - EDGE / 2) * 1e9:.6f}",
+                  f"vt_fall{index} t_fall{index} 0 dc {(fall - EDGE / 2) * 1e9:.6f}"]
+        terms.append(f"{_ramp(f't_rise{index}')} - {_ramp(f't_fall{index}')}")
+    lines += [f"bstart start_source 0 v = {vdd:g} * ({' + '.join(terms)})",
+              "rstart start_source start 1k",
+              "",
+              "* Reset and test through 1 kOhm",
+              f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE - EDGE / 2:g} 0 {RESET_RELEASE + EDGE / 2:g} {{vdd}})",
+              "rrst rst_source rst_n 1k"]
+    if test:
+        on, off = test
+        lines.append(f"vtest test_source 0 pwl(0 0 {on - EDGE / 2:g} 0 {on + EDGE / 2:g} {{vdd}} {off - EDGE / 2:g} {{vdd}} {off + EDGE / 2:g} 0)")
+    else:
+        lines.append("vtest test_source 0 dc 0")
+    lines += ["rtest test_source test 1k",
+              "",
+              "* Macro",
+              f"xtop {' '.join(PINS)} vdd 0 kaoringstamp",
+              "",
+              "* Loads: a register input on each count output, 0.5 pF on div_out"]
+    for pin in [*COUNT_RING, *COUNT_REF, "count_valid", "done"]:
+        lines.append(f"xload_{pin} {pin} 0 0 vdd_load vdd_load load_{pin} sky130_fd_sc_hd__inv_1")
+    lines += ["cload_div div_out 0 0.5p",
+              "",
+              f".save {' '.join(f'v({node})' for node in [*SAVED, *extra_saves])} i(vsupply)",
+              # KLU is about a quarter faster here. The macro powers up from zero, since its
+              # latches give no unique operating point.
+              ".options klu",
+              f".tran {max_step:g} {t_end:g} 0 {max_step:g} uic",
+              "",
+              ".control",
+              *control,
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def run_until(time):
+    """Control lines that start the transient and stop it at a time."""
+    return [f"stop when time > {time:g}", "run"]
+
+
+def resume_until(condition):
+    """Control lines that resume a stopped transient until a condition holds."""
+    return ["delete all", f"stop when {condition}", "resume"]
+
+
+def resume_for(seconds):
+    """Control lines that resume a stopped transient for a while."""
+    return [f"let t_stop = time[length(time) - 1] + {seconds:g}", *resume_until("time > $&t_stop")]
+
+
+def wrdata(path, nodes, currents=()):
+    """Control lines that write the saved nodes, and source currents, with one time column."""
+    vectors = [f"v({node})" for node in nodes] + [f"i({source})" for source in currents]
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"wrdata {path} {' '.join(vectors)}"]
+
+
+def prepare(folder, names):
+    """Worker folders, each with a link to the Icarus view that d_cosim loads by a relative name."""
+    if not VVP.is_file():
+        raise FileNotFoundError(f"{VVP} is missing; run make rtl")
+    for name in names:
+        worker = folder / name
+        worker.mkdir(parents=True, exist_ok=True)
+        link = worker / VVP.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(VVP)
+
+
+def bench_setting(view):
+    """Corner, supply, run folder and deck settings that signoff gives a command bench."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    common = dict(view=view, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd)
+    return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]) / "runs", common
+
+
+def conversions(data, vdd, after):
+    """Conversions read from a run's saved pins after a time, and the rising clk_ref crossings that they index."""
+    t = data["time"]
+    records = waves.conversion_records(t, data["v(clk_ref)"], data["v(count_valid)"], data["v(done)"],
+                                       [data[f"v({bit})"] for bit in COUNT_RING], [data[f"v({bit})"] for bit in COUNT_REF],
+                                       vdd / 2, after=after)
+    return records, waves.crossings(t, data["v(clk_ref)"], vdd / 2, "rise")

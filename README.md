@@ -1,0 +1,104 @@
+# kaoringstamp
+
+kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge of the discriminator to an edge of the 100 MHz reference clock, to about a picosecond after calibration. Two such interpolators and the chip's 16-bit main counter form a Nutt converter, in which the channels' common offset cancels.
+
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is near 2.35. A switch in series with a parallel branch of each inverter sets the frequency.
+
+```
+             +----------+ start_fast, run  +-----------+ tap  +----------+ ring_clk
+ start ----->| start_rx |----------------->|  sro_ring |----->| ring_buf |-----------+
+             +----------+                  |  15 stages|----->| (dummy)  |           |
+               ^ clear   start_level       +-----------+ tapb +----------+           |
+               |          |                     ^ fast                               v
+               |          |                     |                         +------------------+
+               |          +---------------------)------------------------>|                  |--> count_ring[5:0]
+               +--------------------------------)-------------------------|    conv_ctrl     |--> count_ref[2:0]
+                                                +-------------------------|  (SystemVerilog) |--> count_valid, done
+             +----------+ ref_clk                                         |                  |
+ clk_ref --->| ref_buf  |---------------------------------------------- ->|                  |
+             +----------+                               rst_n, test ----->|                  |
+                                                                          +------------------+
+                                                                                | div
+                                                                          +----------+
+                                                                          | div_drv  |--> div_out
+                                                                          +----------+
+```
+
+## Operation
+
+While the macro is idle the ring is held with every node at a rail, and `fast` is high. A Start edge releases the ring at once through the receiver's fast output, and sets the run latch that keeps it running. The ring runs at f_H until the reference edge R_0 chosen by the reference-side synchronizer, then at f_L until the ring edge E_0 chosen by the ring-side synchronizer, then at f_H until R_1, and so on. Cycle i ends at R_(i+1) and reports the ring edges after E_(i-1) up to E_i as N_ro(i) (counted from Start for i = 0), and the reference edges after R_i up to R_(i+1) as N_ref(i). Ten cycles make a conversion, after which the macro re-arms within three reference periods.
+
+With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H, the Start time before R_0 is
+
+    dt_start = sum over i = 0..8 of beta1^i * (beta2 * N_ro(i) - beta1 * N_ref(i))
+             + beta1^9 * (beta2 * N_ro(9) - beta1 * r)
+
+where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 0.6 ps. The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
+
+Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags. All these delays are fixed and move only the offset.
+
+For calibration, TEST puts the macro in test mode. A Start edge then starts the ring, the level of the Start pin holds it fast (high) or slow (low), and the ring divided by 16 appears on `div_out`. The tester measures both divided frequencies and forms beta1 and beta2.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| start | in | Start edge from the discriminator, rising, at least 1 ns high |
+| clk_ref | in | 100 MHz reference clock |
+| rst_n | in | asynchronous reset, low active |
+| test | in | test mode: ring held fast or slow by the Start level, divided onto div_out |
+| count_ring[5:0] | out | ring count N_ro(i), valid with count_valid |
+| count_ref[2:0] | out | reference count N_ref(i) |
+| count_valid | out | one clk_ref period per cycle, ten per conversion |
+| done | out | one clk_ref period, with the tenth count_valid |
+| div_out | out | ring clock divided by 16 in test mode, low otherwise |
+| vdd, vss | supply | 1.8 V |
+
+All outputs but div_out change on rising clk_ref. A Start that arrives during a conversion or before the macro has re-armed is ignored, and so is a Start that is still high at re-arm, until it falls and rises again.
+
+## Results
+
+Figures from `signoff run signoff/kaoringstamp.toml` (the CI run), per bench and corner. Every analog block is simulated from its schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The sweep and rearm benches run the logic as RTL in d_cosim, and the macro bench runs it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
+|---|---|---|---|---|---|
+| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 0.82 ps | 1.52 ps | 0.64 ps | sweep, schematic and RTL |
+| Error over 16 Start phases, peak | 30 ps | 2.34 ps | 3.33 ps | 1.11 ps | sweep, schematic and RTL |
+| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | sweep, schematic and RTL |
+| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215 ns | 215 ns | 215 ns | sweep, schematic and RTL |
+| Ratio f_H / f_L | 2.05 to 2.6 | 2.337 | 2.262 | 2.454 | ring, schematic |
+| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.307 to 2.368 | | | ring, schematic |
+| First ring edge after Start | 200 ps | 109 ps | 173 ps | 75 ps | ring, schematic |
+| Interval of two conversions, error (main function) | +-30 ps at tt | -2.45 ps | | | macro, schematic and transistor logic |
+| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.217 mA | | | macro, schematic and transistor logic |
+| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 3.45 ps | 3.86 ps | 4.31 ps | jitter, schematic |
+| Model against transistors | 3 ps at tt | not built | | | model |
+| Logic bench, reset test, flow slack and routing | see limits | not built | | | logic, flow |
+
+The project adds two rows of its own for a Start that is still high at re-arm: a Start held 300 ns and one spanning re-arm are ignored, the clean conversion after each decodes within 0.01 ps of the first, and no ring edge appears while the macro is idle (rearm bench, tt, schematic and RTL).
+
+At tt the ring runs at f_H 766 MHz and f_L 328 MHz (sweep calibration), and its first edge misses the plan's budget of 80 ps by 29 ps while meeting the specification's 200 ps at every corner. The macro bench uses a 20 ps largest time step, at which the sweep's phases spread over about 7 ps against 1.4 ps at 10 ps, so its interval error carries a few ps of numerical noise. The supply current is 177 pC for one conversion and its re-arm (23 reference periods) plus 520 fC per idle reference period. Open items stand in `signoff/pending`.
+
+## Quick start
+
+The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`. Two commands set up, build and run:
+
+    make conversion    # builds both logic views and simulates one conversion at typical, printing the decoded time
+    make test          # unit tests of the decoding, measurements, converter and runner
+
+`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the d_cosim view of conv_ctrl |
+| rtl/ | conv_ctrl in SystemVerilog, and its wrapper for d_cosim |
+| benches/ | the ring deck, and the sweep, macro, jitter and rearm command benches |
+| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, the parallel runner, and the Yosys-to-SPICE converter |
+| scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
+| tests/ | unit tests, with their own inputs in tests/cases |
+
+conv_ctrl is simulated in two views built by `make` from the same source. The sweep and rearm benches run the RTL in Icarus through ngspice's d_cosim, with explicit bridge delays and kit-cell loads and drivers at every crossing. The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
