@@ -31,12 +31,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
      - The second Start follows re-arm, and the current at 1 MHz is one conversion's charge plus idle charge, both from the same transient.
-     - ``macro`` bench time, printed by the bench and by CI: 2,156 CPU seconds in its three runs at tt, of which the conversion pair took about 1,120 at a 20 ps largest step.
+     - ``macro`` bench time, printed by the bench and by CI: 2,156 CPU seconds in its three runs at tt, of which the conversion pair took about 1,220 at a 20 ps largest step.
    * - R5
      - signoff runs a command once per corner, so a sweep of 18 simulations in series takes 27 minutes at one corner.
      - serious
      - Each command bench runs its simulations in parallel worker folders, one ngspice thread each.
-     - Bench times and CI wall time, printed by ``.ci/run``: 2,000 s on 8 cores, with each sweep corner near 3,500 CPU seconds in 18 parallel runs. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core.
+     - Bench times and CI wall time, printed by ``.ci/run``: 2,000 s on 8 cores (another simulation shared the machine for about 5 minutes of it), over the 30 minutes aimed at, with each sweep corner near 3,500 CPU seconds in 18 parallel runs. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core.
    * - R6
      - A circuit fault caught by the sweep reruns 54 conversions, which takes CI past 30 minutes.
      - serious
