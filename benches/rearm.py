@@ -13,8 +13,13 @@ WIDTH = 5e-9
 LONG = 300e-9
 # The clean Start comes a whole number of periods later, at the same phase as the first
 LONG_NEXT = FIRST_START + 35 * stimulus.T_REF
-SPAN_NEXT = FIRST_START + 45 * stimulus.T_REF
+SPAN_NEXT = FIRST_START + 30 * stimulus.T_REF
+# A bound only: each run stops a little after the clean conversion's done
 T_END = {"long": LONG_NEXT + 450e-9, "span": SPAN_NEXT + 450e-9}
+AFTER_DONE = 7e-9
+# Largest time step. The rows judge tens of ps and whole ring edges, which a 20 ps step
+# resolves, at half the cost of 10 ps.
+MAX_STEP = 20e-12
 # Re-arm follows done by two periods; this pulse rises before it and falls after it
 SPAN_BEFORE_DONE = 15e-9
 SPAN_AFTER_DONE = 25e-9
@@ -28,7 +33,9 @@ def control(vdd, case):
         lines += [f"let t_rise = (time[length(time) - 1] + {SPAN_BEFORE_DONE - stimulus.EDGE / 2:g}) * 1e9",
                   f"let t_fall = (time[length(time) - 1] + {SPAN_AFTER_DONE - stimulus.EDGE / 2:g}) * 1e9",
                   "alter vt_rise2 dc = $&t_rise", "alter vt_fall2 dc = $&t_fall"]
-    lines += ["delete all", "resume", *stimulus.wrdata("waves.txt", [*stimulus.SAVED, *SAVES])]
+    clean = LONG_NEXT if case == "long" else SPAN_NEXT
+    lines += [*stimulus.resume_until(f"time > {clean:g}"), *stimulus.resume_until(f"v(done) > {half:g}"),
+              *stimulus.resume_for(AFTER_DONE), *stimulus.wrdata("waves.txt", [*stimulus.SAVED, *SAVES])]
     return lines
 
 
@@ -38,13 +45,13 @@ def main():
     print(f"rearm at {corner}: a Start held over re-arm, a Start spanning re-arm, each followed by a clean Start", flush=True)
 
     # The span pulse waits far beyond the run until the control block moves it
-    decks = calibration.decks(common, vdd)
+    decks = calibration.decks(common, vdd, MAX_STEP)
     decks["long"] = stimulus.deck("kaoringstamp, Start held over re-arm", t_end=T_END["long"], extra_saves=SAVES,
                                   pulses=[(FIRST_START, FIRST_START + LONG), (LONG_NEXT, LONG_NEXT + WIDTH)],
-                                  control=control(vdd, "long"), **common)
+                                  control=control(vdd, "long"), max_step=MAX_STEP, **common)
     decks["span"] = stimulus.deck("kaoringstamp, Start spanning re-arm", t_end=T_END["span"], extra_saves=SAVES,
                                   pulses=[(FIRST_START, FIRST_START + WIDTH), (1e-3, 1e-3 + WIDTH), (SPAN_NEXT, SPAN_NEXT + WIDTH)],
-                                  control=control(vdd, "span"), **common)
+                                  control=control(vdd, "span"), max_step=MAX_STEP, **common)
     stimulus.prepare(folder, decks)
     # The macro bench's conversion pair is the longest run, so these give way to it
     runs = runner.run_decks(decks, folder, expected=["waves.txt"], niceness=5)

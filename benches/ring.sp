@@ -21,8 +21,8 @@ vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rclear clear_src clear_in 1k
 xclear clear_in 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
 
-* Frequency control, fast until 22 ns, then slow
-vfast fast_src 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
+* Frequency control, fast until 18 ns, then slow
+vfast fast_src 0 pwl(0 {vdd} 18n {vdd} 18.1n 0)
 rfast fast_src fast_in 1k
 xfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
 
@@ -50,8 +50,10 @@ cwdum dummy_clk 0 10f
 
 * Step of 10 ps, also the largest internal step
 * Against a 2 ps step this reads the ratio 0.4% low and the first edge 0.1 ps
-* late at typical, and runs about 3.5 times faster.
-.tran 10p 50n 0 10p
+* late at typical, and runs about 3.5 times faster. The window holds four
+* slow periods after 21 ns at ss_cold.
+.options klu
+.tran 10p 42n 0 10p
 
 .control
 run
@@ -77,8 +79,8 @@ let t_slow_first = 0
 let t_slow_last = 0
 meas tran t_fast_first when v(tap)=$&half rise=1 from=6n > /dev/null
 meas tran t_fast_last when v(tap)=$&half rise=5 from=6n > /dev/null
-meas tran t_slow_first when v(tap)=$&half rise=1 from=26n > /dev/null
-meas tran t_slow_last when v(tap)=$&half rise=4 from=26n > /dev/null
+meas tran t_slow_first when v(tap)=$&half rise=1 from=21n > /dev/null
+meas tran t_slow_last when v(tap)=$&half rise=4 from=21n > /dev/null
 if t_fast_last > t_fast_first
   if t_slow_last > t_slow_first
     let ratio = (4 / (t_fast_last - t_fast_first)) / (3 / (t_slow_last - t_slow_first))

@@ -12,6 +12,11 @@ PHASES = 16
 FIRST_START = stimulus.clock_edge(6)
 WINDOW = 450e-9
 AFTER_DONE = 7e-9
+# Start widths, in turn: a short pulse, and one that outlasts the conversion.
+# Calibration holds Start high for f_H and low for f_L, so a ring whose speed
+# followed the Start level would split the phases into two groups.
+WIDTHS = (1e-9, 300e-9)
+MAX_STEP = 10e-12
 
 
 def conversion_control(vdd, start, t_end):
@@ -34,7 +39,7 @@ def main():
     print(f"sweep at {corner}: {PHASES} conversions and two held-ring runs", flush=True)
 
     # Held ring, fast then slow
-    decks = calibration.decks(common, vdd)
+    decks = calibration.decks(common, vdd, MAX_STEP)
 
     # Start phases spread over one reference period
     starts = {}
@@ -43,8 +48,10 @@ def main():
         t_end = rise + WINDOW
         name = f"phase{phase:02d}"
         starts[name] = rise
-        decks[name] = stimulus.deck(f"kaoringstamp sweep, phase {phase}", pulses=[(rise, rise + 5e-9)], t_end=t_end,
-                                    control=conversion_control(vdd, rise, t_end), **common)
+        width = WIDTHS[phase % len(WIDTHS)]
+        decks[name] = stimulus.deck(f"kaoringstamp sweep, phase {phase}, Start {width * 1e9:g} ns",
+                                    pulses=[(rise, rise + width)], t_end=t_end,
+                                    control=conversion_control(vdd, rise, t_end), max_step=MAX_STEP, **common)
 
     stimulus.prepare(folder, decks)
     # The macro bench's conversion pair is the longest run, so these give way to it

@@ -36,7 +36,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - signoff runs a command once per corner, so a sweep of 18 simulations in series takes 27 minutes at one corner.
      - serious
      - Each command bench runs its simulations in parallel worker folders, one ngspice thread each.
-     - Bench times and CI wall time, printed by ``.ci/run``: 2,000 s on 8 cores (another simulation shared the machine for about 5 minutes of it), over the 30 minutes aimed at, with each sweep corner near 3,500 CPU seconds in 18 parallel runs. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core.
+     - Bench times and CI wall time, printed by ``.ci/run``. On 8 cores CI took 2,000 s on one machine, and on a machine about half as fast a sweep corner took 7,185 CPU seconds (``signoff sim`` at tt), so CI there runs near an hour, over the 30 minutes aimed at. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core. Each command bench's time-out is about twice its longest wall time seen so far.
    * - R6
      - A circuit fault caught by the sweep reruns 54 conversions, which takes CI past 30 minutes.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed before any design work, from the specification and the pla
    * - R9
      - Benches share no results, so the flow cannot read the ring period from the ring bench.
      - minor
-     - The SDC holds a constant ring period, the fastest f_H over corners and mismatch less 10%, with its run named.
+     - The SDC holds constant ring periods from named ring runs, one for each timing corner (S3).
      - Flow bench, not built yet and listed as pending.
    * - R10
      - The switch branch is a stack, which slows more than an inverter at ss_cold, so a ratio centred at 2.30 falls to 2.08 there. f_H at ff_hot is near 1.1 GHz.
@@ -67,3 +67,13 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious
      - In start_rx, Start reaches start_fast only while the receiver is armed. ``clear`` disarms it, and it re-arms only once ``clear`` is low and Start is low, so a Start that is high at re-arm is ignored until it falls and rises again.
      - ``rearm`` bench at tt: a Start held 300 ns over re-arm and a 10 ns Start spanning re-arm, each followed by a clean Start at the same phase. Rows rearm_interval (Nutt interval of the clean conversion against the first, within 30 ps) and rearm_idle_edges (no ring edge between re-arm and the clean Start). With the arming taken out of a scratch copy of start_rx, both rows failed: 197 ring edges while idle, and interval errors of -228 ns and -133 ns.
+   * - S2
+     - Calibration measures f_H with Start high and f_L with Start low, while a conversion after a short Start runs on ``run`` alone. If the starting stage were slower with one release than with both, by 2 ps in a fast period, f_H would be off by 1.5e-3 against the 2e-4 allowed, about 15 ps over a reference period, and the error would change with the Start width.
+     - serious
+     - Already handled by the ring's structure: ``start_fast`` and ``run`` meet in a separate release gate (sro_nor2), whose output sits at the rail with one input high or both, and no device of the starting stage takes either signal. A ring run at tt with Start held high against one with a 1 ns Start read ratios of 2.337175 and 2.337180, 2e-6 apart.
+     - ``sweep`` bench: its 16 phases take a 1 ns Start and a 300 ns Start in turn, so a release that followed the Start level would split the errors into two groups.
+   * - S3
+     - One ring clock period for all timing corners, from the fastest f_H (near 1.1 GHz at ff_hot) less 10%, is 0.82 ns. At the slow library corner the falling-to-rising hand-over on the ring side then has 0.41 ns, about half of what a kit flip-flop needs there, although the ring runs near 330 MHz at ss_cold. No logic could meet that setup row.
+     - serious
+     - The SDC gives each timing corner its own ring clock period: the fastest f_H simulated at that library's process, supply and temperature, less 10%, with the 5% derate.
+     - Flow bench, not built yet and listed as pending with this rule.

@@ -46,3 +46,7 @@ The first 16-phase sweep at tt gave 10.6 ps rms and a peak of 33 ps, over the sp
 Macro bench too slow for CI
 ---------------------------
 The macro's conversion pair, with the logic as transistors, took 35 CPU minutes at a 10 ps largest step, past the 30 minutes that CI aims at on its own. The step was capped below what the error control chose, and at 20 ps the same run was twice as fast. The macro bench now uses 20 ps. In the sweep at that step, 6 phases spread over about 7 ps against 1.4 ps at 10 ps, well inside the macro's row of 30 ps, so the sweep and rearm benches keep 10 ps.
+
+Sweep timed out in CI
+---------------------
+CI on a machine about half as fast as the one that first ran it stopped the sweep at typical after its 40-minute time-out, with the three sweep corners, the rearm bench, the macro pair and the ring's 33 runs sharing 8 cores (2,777 s in all). A sweep corner took 7,185 CPU seconds there, 400 s a run, against 3,500 s before. Profiling one run showed the kit's transistor models taking almost all the time, so neither a looser tolerance nor a change of integration method helped (within 5% on a 127 ns run), and a 20 ps largest step saved only 18% of the CPU while the rms error grew from 0.82 to 2.26 ps. The fix trims what is not measured: the rearm runs now stop 7 ns after the clean conversion's done and run at a 20 ps step, the ring window is 42 ns in place of 50, with KLU, and each command bench has a time-out about twice its longest wall time so far.

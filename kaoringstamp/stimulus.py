@@ -40,7 +40,9 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, test=None, extra_save
     can move a pulse with alter while a run is stopped.
     test: (on, off) times of the TEST pin, or None.
     max_step: the largest time step. At 10 ps the sweep's phases agree within 1.4 ps at typical;
-    at 20 ps they spread over about 7 ps, and a run with the logic as transistors is twice as fast.
+    at 20 ps they spread over about 7 ps. A run with the logic as transistors is then twice as
+    fast, but one with the logic in d_cosim only about a fifth faster, since its steps are then
+    mostly set by the truncation error.
     """
     if view not in VIEWS:
         raise ValueError(f"unknown view {view!r}; the views are {', '.join(VIEWS)}")

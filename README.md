@@ -86,7 +86,7 @@ The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys
     make conversion    # builds both logic views and simulates one conversion at typical, printing the decoded time
     make test          # unit tests of the decoding, measurements, converter and runner
 
-`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time. On 8 cores it took 2,000 s (33 minutes, with another simulation sharing the machine for about 5 of them), over the 30 minutes that it aims at. The longest single run is the macro's conversion pair, about 20 CPU minutes.
+`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time. It takes longer than the 30 minutes that it aims at, and its time follows the machine: 2,000 s on one machine with 8 cores, while on another, about half as fast, the sweep at typical alone took 7,185 CPU seconds (18 runs of about 400 s). Almost all of that time is the kit's transistor models in the sweep's 54 conversions. The longest single run is the macro's conversion pair, 20 to 35 CPU minutes.
 
 ## Layout of the project
 
