@@ -36,7 +36,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - signoff runs a command once per corner, so a sweep of 18 simulations in series takes 27 minutes at one corner.
      - serious
      - Each command bench runs its simulations in parallel worker folders, one ngspice thread each.
-     - Bench times and CI wall time, printed by ``.ci/run``. On 8 cores CI took 2,000 s on one machine, and on a machine about half as fast a sweep corner took 7,185 CPU seconds (``signoff sim`` at tt), so CI there runs near an hour, over the 30 minutes aimed at. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core. Each command bench's time-out is about twice its longest wall time seen so far.
+     - Bench times and CI wall time, printed by ``.ci/run``. On 8 cores CI took 2,000 s on one machine and 4,643 s on a machine about half as fast, where each sweep corner took 8,300 to 8,500 CPU seconds: far over the 30 minutes aimed at. Each sweep run costs about five times the plan's 1.5 CPU minutes, and a cycle of two reference periods (see E_i inside the frequency switch, in the failure notes) doubles the conversion that each run simulates. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core. Each command bench's time-out is 1.5 times or more its wall time in CI on the slower machine.
    * - R6
      - A circuit fault caught by the sweep reruns 54 conversions, which takes CI past 30 minutes.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Calibration measures f_H with Start high and f_L with Start low, while a conversion after a short Start runs on ``run`` alone. If the starting stage were slower with one release than with both, by 2 ps in a fast period, f_H would be off by 1.5e-3 against the 2e-4 allowed, about 15 ps over a reference period, and the error would change with the Start width.
      - serious
      - Already handled by the ring's structure: ``start_fast`` and ``run`` meet in a separate release gate (sro_nor2), whose output sits at the rail with one input high or both, and no device of the starting stage takes either signal. A ring run at tt with Start held high against one with a 1 ns Start read ratios of 2.337175 and 2.337180, 2e-6 apart.
-     - ``sweep`` bench: its 16 phases take a 1 ns Start and a 300 ns Start in turn, so a release that followed the Start level would split the errors into two groups.
+     - ``sweep`` bench: its 16 phases take a 1 ns Start and a 300 ns Start in turn, so a release that followed the Start level would split the errors into two groups. In CI the two groups' mean errors differed by 0.15, 0.39 and 0.53 ps at tt, ss_cold and ff_hot, within each corner's rms.
    * - S3
      - One ring clock period for all timing corners, from the fastest f_H (near 1.1 GHz at ff_hot) less 10%, is 0.82 ns. At the slow library corner the falling-to-rising hand-over on the ring side then has 0.41 ns, about half of what a kit flip-flop needs there, although the ring runs near 330 MHz at ss_cold. No logic could meet that setup row.
      - serious

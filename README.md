@@ -58,12 +58,12 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-Figures from `signoff run signoff/kaoringstamp.toml` (the CI run), per bench and corner. Every analog block is simulated from its schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The sweep and rearm benches run the logic as RTL in d_cosim, and the macro bench runs it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
+Figures from `signoff run signoff/kaoringstamp.toml` in CI on a clean clone (wall time 4,643 s), per bench and corner. Every analog block is simulated from its schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The sweep and rearm benches run the logic as RTL in d_cosim, and the macro bench runs it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 0.82 ps | 1.52 ps | 0.64 ps | sweep, schematic and RTL |
-| Error over 16 Start phases, peak | 30 ps | 2.34 ps | 3.33 ps | 1.11 ps | sweep, schematic and RTL |
+| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 0.82 ps | 1.55 ps | 0.81 ps | sweep, schematic and RTL |
+| Error over 16 Start phases, peak | 30 ps | 2.30 ps | 3.24 ps | 1.70 ps | sweep, schematic and RTL |
 | Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | sweep, schematic and RTL |
 | Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215 ns | 215 ns | 215 ns | sweep, schematic and RTL |
 | Ratio f_H / f_L | 2.05 to 2.6 | 2.337 | 2.262 | 2.454 | ring, schematic |
@@ -75,9 +75,9 @@ Figures from `signoff run signoff/kaoringstamp.toml` (the CI run), per bench and
 | Model against transistors | 3 ps at tt | not built | | | model |
 | Logic bench, reset test, flow slack and routing | see limits | not built | | | logic, flow |
 
-The project adds two rows of its own for a Start that is still high at re-arm: a Start held 300 ns and one spanning re-arm are ignored, the clean conversion after each decodes within 0.01 ps of the first, and no ring edge appears while the macro is idle (rearm bench, tt, schematic and RTL).
+The project adds two rows of its own for a Start that is still high at re-arm: a Start held 300 ns and one spanning re-arm are ignored, the clean conversion after each decodes within 2.84 ps of the first (0.64 and 2.84 ps, at a 20 ps largest step), and no ring edge appears while the macro is idle (rearm bench, tt, schematic and RTL).
 
-At tt the ring runs at f_H 766 MHz and f_L 328 MHz (sweep calibration), and its first edge misses the plan's budget of 80 ps by 29 ps while meeting the specification's 200 ps at every corner. The macro bench uses a 20 ps largest time step, at which the sweep's phases spread over about 7 ps against 1.4 ps at 10 ps, so its interval error carries a few ps of numerical noise. The supply current is 177 pC for one conversion and its re-arm (23 reference periods) plus 520 fC per idle reference period. Open items stand in `signoff/pending`.
+The sweep's phases take a 1 ns and a 300 ns Start in turn; the two groups' mean errors differ by 0.15, 0.39 and 0.53 ps at tt, ss_cold and ff_hot, so the ring's speed does not follow the Start level. At tt the ring runs at f_H 766 MHz and f_L 328 MHz (sweep calibration), and its first edge misses the plan's budget of 80 ps by 29 ps while meeting the specification's 200 ps at every corner. The macro bench uses a 20 ps largest time step, at which the sweep's phases spread over about 7 ps against 1.4 ps at 10 ps, so its interval error carries a few ps of numerical noise. The supply current is 177 pC for one conversion and its re-arm (23 reference periods) plus 520 fC per idle reference period. Open items stand in `signoff/pending`.
 
 ## Quick start
 
@@ -86,7 +86,7 @@ The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys
     make conversion    # builds both logic views and simulates one conversion at typical, printing the decoded time
     make test          # unit tests of the decoding, measurements, converter and runner
 
-`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time. It takes longer than the 30 minutes that it aims at, and its time follows the machine: 2,000 s on one machine with 8 cores, while on another, about half as fast, the sweep at typical alone took 7,185 CPU seconds (18 runs of about 400 s). Almost all of that time is the kit's transistor models in the sweep's 54 conversions. The longest single run is the macro's conversion pair, 20 to 35 CPU minutes.
+`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time. It takes far longer than the 30 minutes that it aims at, and its time follows the machine: 2,000 s on one machine with 8 cores, and 4,643 s on another, about half as fast, where the three sweep corners took 8,300 to 8,500 CPU seconds each (18 runs of 400 to 480 s). Almost all of that time is the kit's transistor models in the sweep's 54 conversions. The longest single run is the macro's conversion pair, 20 to 40 CPU minutes.
 
 ## Layout of the project
 
