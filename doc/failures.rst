@@ -49,4 +49,4 @@ The macro's conversion pair, with the logic as transistors, took 35 CPU minutes 
 
 Sweep timed out in CI
 ---------------------
-CI on a machine about half as fast as the one that first ran it stopped the sweep at typical after its 40-minute time-out, with the three sweep corners, the rearm bench, the macro pair and the ring's 33 runs sharing 8 cores (2,777 s in all). A sweep corner took 7,185 CPU seconds there, 400 s a run, against 3,500 s before. Profiling one run showed the kit's transistor models taking almost all the time, so neither a looser tolerance nor a change of integration method helped (within 5% on a 127 ns run), and a 20 ps largest step saved only 18% of the CPU while the rms error grew from 0.82 to 2.26 ps. The fix trims what is not measured: the rearm runs now stop 7 ns after the clean conversion's done and run at a 20 ps step, the ring window is 42 ns in place of 50, with KLU, and each command bench's time-out is now 1.5 times or more its wall time in CI on the slower machine (sweep 76 of 120 minutes, macro 58 of 90, rearm 55 of 90). CI there took 4,643 s and passed.
+CI stopped the sweep at typical after its 40-minute time-out, with the three sweep corners, the rearm bench, the macro pair and the ring's 33 runs sharing 8 cores (2,777 s in all). That machine was slower than the one the benches were first timed on: the macro's three runs took 2,921 CPU seconds there against 2,156. On a third machine, about half as fast as the first, ``signoff sim`` of the sweep at typical took 7,185 CPU seconds, 400 s a run, against about 3,500 s on the first. Profiling one run showed the kit's transistor models taking almost all the time, so neither a looser tolerance nor a change of integration method helped (within 5% on a 127 ns run), and a 20 ps largest step saved only 18% of the CPU while the rms error grew from 0.82 to 2.26 ps. The fix trims what is not measured: the rearm runs now stop 7 ns after the clean conversion's done and run at a 20 ps step, the ring window is 42 ns in place of 50, with KLU, and each command bench's time-out is now 1.5 times or more its wall time in CI on the slower machine (sweep 76 of 120 minutes, macro 58 of 90, rearm 55 of 90). CI there took 4,643 s and passed.
