@@ -26,6 +26,15 @@ $(BUILD)/spice/conv_ctrl.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl.sv k
 	$(PYTHON) -m kaoringstamp.yosys_spice $< --rtl rtl/conv_ctrl.sv --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--top conv_ctrl --out $@ --cells $(BUILD)/spice/conv_ctrl_cells.spice
 
+# Ring layout, drawn by a KLayout script
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout
+layout: $(BUILD)/gds/sro_ring.gds
+
+$(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/sro_ring.py $@
+
 # Kit cells with junction estimates, for every command bench
 cells: $(BUILD)/spice/sky130_fd_sc_hd.spice
 

@@ -48,6 +48,10 @@ xdum3 dummy_clk 0 0 vdd vdd dum3 sky130_fd_sc_hd__inv_4
 cwclk ring_clk 0 10f
 cwdum dummy_clk 0 10f
 
+* Wire estimates, top-level nets
+cw_start_fast start_fast 0 3f
+cw_run run 0 5f
+
 * Step of 10 ps, also the largest internal step
 * Against a 2 ps step this reads the ratio 0.4% low and the first edge 0.1 ps
 * late at typical, and runs about 3.5 times faster. The window holds four

@@ -46,17 +46,19 @@ xcpb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 xcnb outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ as xcna
 
 * wire estimates, stage to stage
-cwa outa vss 1f
-cwb outb vss 1f
+cwa outa vss 3.5f
+cwb outb vss 3.5f
 .ends sro_stage
 
 * Release gate, NOR of start_fast (input a) and run
 * Input a is a low-threshold device so that the gate fires early on the slow
-* edge that start_fast carries from the Start pin.
+* edge that start_fast carries from the Start pin. The rising output stops the
+* ring after clear, and stage 0 can pass a runt edge while releaseb is between
+* the rails, so the pull-up is not minimum.
 .subckt sro_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ weak, the rising output is not timed
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ weak, the rising output is not timed
-xna y a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1 $ pulls the 16 um enable gate down in about 22 ps at typical
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ releaseb rises in about 0.8 ns at ss_cold, wider loads start_fast
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ as xpa
+xna y a vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1 $ releaseb crosses half supply about 32 ps after the pin at ss_cold, wider gains little
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ run arrives late, so a small device will do
 .ends sro_nor2
 
@@ -94,8 +96,8 @@ xstage13 a12 b12 a13 b13 fast_line fast_line_b vdd vss vdd vss sro_stage
 xstage14 a13 b13 a14 b14 fast_line fast_line_b vdd vss vdd vss sro_stage
 
 * wire estimates, switch and release lines
-cwfast fast_line vss 15f
-cwfastb fast_line_b vss 15f
-cwrel release vss 2f
-cwrelb releaseb vss 2f
+cwfast fast_line vss 35f
+cwfastb fast_line_b vss 35f
+cwrel release vss 5f
+cwrelb releaseb vss 5f
 .ends sro_ring
