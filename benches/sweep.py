@@ -1,5 +1,6 @@
 # 16-phase conversion sweep, logic in d_cosim
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -9,31 +10,62 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaoringstamp import calibration, decode, runner, stimulus, waves  # noqa: E402
 
 PHASES = 16
-FIRST_START = stimulus.clock_edge(6)
 WINDOW = 450e-9
-AFTER_DONE = 7e-9
+AFTER_DONE = 6e-9
 # Start widths, in turn: a short pulse, and one that outlasts the conversion.
 # Calibration holds Start high for f_H and low for f_L, so a ring whose speed
 # followed the Start level would split the phases into two groups.
 WIDTHS = (1e-9, 300e-9)
 MAX_STEP = 10e-12
+# One phase with a short Start also takes a second Start that rises while the conversion runs
+# and falls after re-arm. Both must be ignored, and the ring must stay held from re-arm on.
+SPAN_PHASE = 2
+SPAN_RISE = 19 * stimulus.T_REF
+SPAN_AFTER_REARM = 10e-9
+SPAN_SAVES = ["xtop.ring_clk", "xtop.clear"]
 
 
-def conversion_control(vdd, start, t_end):
-    """Stop a little after done, so the last counts can be read at the falling clk_ref edge."""
-    return [
+def conversion_control(vdd, start, t_end, span=False):
+    """Stop a little after done, so the last counts can be read at the falling clk_ref edge.
+
+    With span, the second Start falls a while after clear re-arms the receiver, and the run
+    goes on a little beyond that.
+    """
+    half = vdd / 2
+    lines = [
         # the pins glitch while the supply comes up, so watch done only from the Start
         *stimulus.run_until(start),
-        *stimulus.resume_until(f"v(done) > {vdd / 2:g}"),
+        *stimulus.resume_until(f"v(done) > {half:g}"),
         "let t_done = time[length(time) - 1]",
         f"if t_done < {t_end - 1e-9:g}",
         *(f"  {line}" for line in stimulus.resume_for(AFTER_DONE)),
         "end",
-        *stimulus.wrdata("waves.txt", stimulus.SAVED),
     ]
+    if span:
+        lines += [*stimulus.resume_until(f"v(xtop.clear) < {half:g}"),
+                  f"let t_fall = (time[length(time) - 1] + {SPAN_AFTER_REARM - stimulus.EDGE / 2:g}) * 1e9",
+                  "alter vt_fall2 dc = $&t_fall",
+                  *stimulus.resume_for(SPAN_AFTER_REARM + 5e-9)]
+    return [*lines, *stimulus.wrdata("waves.txt", stimulus.SAVED + SPAN_SAVES * span)]
 
 
-def main():
+def idle_edges(data, vdd, start):
+    """Ring clock edges from re-arm after the first conversion to the end of the run."""
+    t = data["time"]
+    done = waves.crossings(t, data["v(done)"], vdd / 2, "rise")
+    done = done[done > start]
+    clear = waves.crossings(t, data["v(xtop.clear)"], vdd / 2, "fall")
+    rearm = clear[clear > done[0]] if len(done) else clear[:0]
+    if len(rearm) == 0:
+        raise ValueError("clear never fell after done, so the receiver never re-armed")
+    ring = waves.crossings(t, data["v(xtop.ring_clk)"], vdd / 2, "rise")
+    return int((ring > rearm[0]).sum())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="16-phase conversion sweep with the logic in d_cosim")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    args = parser.parse_args(argv)
     started = time.time()
     corner, vdd, folder, common = stimulus.bench_setting("rtl")
     print(f"sweep at {corner}: {PHASES} conversions and two held-ring runs", flush=True)
@@ -44,30 +76,35 @@ def main():
     # Start phases spread over one reference period
     starts = {}
     for phase in range(PHASES):
-        rise = FIRST_START + (phase + 0.37) / PHASES * stimulus.T_REF
+        rise, grid = stimulus.start_at((phase + 0.37) / PHASES)
         t_end = rise + WINDOW
         name = f"phase{phase:02d}"
         starts[name] = rise
         width = WIDTHS[phase % len(WIDTHS)]
-        decks[name] = stimulus.deck(f"kaoringstamp sweep, phase {phase}, Start {width * 1e9:g} ns",
-                                    pulses=[(rise, rise + width)], t_end=t_end,
-                                    control=conversion_control(vdd, rise, t_end), max_step=MAX_STEP, **common)
+        pulses = [(rise, rise + width)]
+        span = phase == SPAN_PHASE
+        if span:
+            # the control block moves the fall to its place after re-arm
+            pulses.append((rise + SPAN_RISE, 1e-3))
+        decks[name] = stimulus.deck(f"kaoringstamp sweep, phase {phase}, Start {width * 1e9:g} ns" + ", second Start over re-arm" * span,
+                                    pulses=pulses, grid=grid, t_end=t_end + SPAN_RISE * span, extra_saves=SPAN_SAVES * span,
+                                    control=conversion_control(vdd, rise, t_end, span), max_step=MAX_STEP, **common)
 
     stimulus.prepare(folder, decks)
-    # The macro bench's conversion pair is the longest run, so these give way to it
-    runs = runner.run_decks(decks, folder, expected=["waves.txt"], niceness=5)
+    runs = runner.run_decks(decks, folder, jobs=args.workers, expected=["waves.txt"])
 
     # Calibration from the divided ring
     beta1, beta2 = calibration.betas(folder, vdd)
 
     # Decode each conversion
-    decoded, applied, lengths = [], [], []
+    decoded, applied, lengths, idle = [], [], [], None
     for name, rise in starts.items():
         data = waves.read(folder / name / "waves.txt")
         t = data["time"]
         start = waves.crossings(t, data["v(start)"], vdd / 2, "rise")
-        if len(start) != 1:
-            raise ValueError(f"{name}: the Start pin crossed {len(start)} times, one was applied")
+        applied_pulses = 2 if name == f"phase{SPAN_PHASE:02d}" else 1
+        if len(start) != applied_pulses:
+            raise ValueError(f"{name}: the Start pin rose {len(start)} times, {applied_pulses} were applied")
         # the pins glitch while the supply comes up, so read only what follows the Start
         done = waves.crossings(t, data["v(done)"], vdd / 2, "rise")
         done = done[done > start[0]]
@@ -85,6 +122,9 @@ def main():
         lengths.append(done[0] - start[0])
         print(f"{name}: ring counts {list(record.ring_counts)}, reference counts {list(record.ref_counts)}, "
               f"error before offset removal {(instant - start[0]) * 1e12:.2f} ps", flush=True)
+        if name == f"phase{SPAN_PHASE:02d}":
+            idle = idle_edges(data, vdd, start[0])
+            print(f"{name}: second Start ignored, {idle} ring edges from re-arm to the end of the run", flush=True)
 
     # Figures
     if len(decoded) >= 2:
@@ -98,6 +138,8 @@ def main():
     print(f"error_peak_ps = {peak:.4f}")
     print(f"conversion_max_ns = {max(lengths) * 1e9:.3f}")
     print(f"conversions = {len(decoded)}")
+    if idle is not None:
+        print(f"idle_edges = {idle}")
 
 
 if __name__ == "__main__":

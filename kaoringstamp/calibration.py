@@ -2,8 +2,8 @@
 
 from . import decode, stimulus, waves
 
-START = 70e-9
-TEST_ON = 2e-9
+START = stimulus.GRID_FROM
+TEST_ON = stimulus.RESET_RELEASE
 SETTLE = 30e-9
 PERIODS = 3
 # A bound far beyond the slowest ring at the slow corner; each run stops on its own count
@@ -27,7 +27,7 @@ def decks(common, vdd, max_step=10e-12):
     found = {}
     for name, fall in RUNS.items():
         found[name] = stimulus.deck(f"kaoringstamp calibration, {name.replace('_', ' ')}", pulses=[(START, fall or 2 * T_END)],
-                                    test=(TEST_ON, 2 * T_END), t_end=T_END,
+                                    grid=START, test=(TEST_ON, 2 * T_END), t_end=T_END,
                                     control=[*counted_stop(vdd, PERIODS + 1), *stimulus.wrdata("waves.txt", ["start", "div_out"])],
                                     max_step=max_step, **common)
     return found

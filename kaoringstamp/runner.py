@@ -1,10 +1,14 @@
 # Parallel ngspice runs
 
+import contextlib
+import fcntl
 import itertools
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,8 +22,45 @@ ERROR = re.compile(r"\bError\b|\bERROR\b|error:|\bFatal\b|Timestep too small|sim
                    r"|is not a valid .* line, ignored|Too (few|many) parameters for subcircuit")
 
 
+POOL = Path(tempfile.gettempdir()) / f"kaoringstamp-cores-{os.getuid()}"
+
+
 class RunError(RuntimeError):
     pass
+
+
+def machine_cores():
+    return len(os.sched_getaffinity(0))
+
+
+@contextlib.contextmanager
+def core(urgent=False, pool=None, cores=None, stop=None):
+    """Hold one of the machine's cores, shared by every run of every bench on the machine.
+
+    signoff starts several command benches side by side, and each would otherwise start a run
+    on every core. A core is a lock file in pool; the first one is kept for urgent runs (the
+    longest run of a bench), so that it starts as soon as any core frees. Yields the core's number.
+    """
+    cores = cores or machine_cores()
+    pool = Path(pool or POOL)
+    pool.mkdir(parents=True, exist_ok=True)
+    choices = range(cores) if urgent or cores == 1 else range(1, cores)
+    while True:
+        for number in choices:
+            handle = open(pool / f"core{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                handle.close()
+            return
+        if stop is not None and stop.is_set():
+            raise RunError("stopped while waiting for a core")
+        time.sleep(0.5)
 
 
 @dataclass(frozen=True)
@@ -77,12 +118,13 @@ def _check(name, folder, code, expected):
     return None
 
 
-def run_decks(decks, folder, jobs=None, expected=(), niceness=0):
+def run_decks(decks, folder, jobs=None, expected=(), urgent=(), pool=None):
     """Run each deck in folder/NAME with one ngspice thread, at most jobs at once.
 
+    Each run also holds one of the machine's cores (see core), so that the benches that signoff
+    runs side by side share the cores. Runs named in urgent may take the core kept for them.
     expected names the files that every run must leave, or maps a run name to its own.
     No wall-clock limit is set, because each deck bounds its own run by its simulated time.
-    niceness lowers the runs' priority, so that another bench's longest run keeps a core.
     Returns a Run for each name, and raises RunError for the first run that failed.
     """
     if not decks:
@@ -92,8 +134,8 @@ def run_decks(decks, folder, jobs=None, expected=(), niceness=0):
             raise ValueError(f"run name {name!r} is not a plain folder name")
     if jobs is None:
         jobs = os.cpu_count() or 1
-    if isinstance(niceness, bool) or not isinstance(niceness, int) or not 0 <= niceness <= 19:
-        raise ValueError(f"niceness must be an integer from 0 to 19, got {niceness!r}")
+    if unknown := set(urgent) - set(decks):
+        raise ValueError(f"urgent names unknown runs: {', '.join(sorted(unknown))}")
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise ValueError(f"jobs must be a positive integer, got {jobs!r}")
     if isinstance(expected, dict):
@@ -130,12 +172,12 @@ def run_decks(decks, folder, jobs=None, expected=(), niceness=0):
         if stop.is_set():
             return None
         worker = folder / name
-        with lock:
-            print(f"ngspice {name}: started ({next(order)} of {len(decks)})", flush=True)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(worker.resolve()), OMP_NUM_THREADS="1")
-        with open(worker / CONSOLE, "w") as console:
+        with core(name in urgent, pool, stop=stop) as number, open(worker / CONSOLE, "w") as console:
+            with lock:
+                print(f"ngspice {name}: started on core {number} ({next(order)} of {len(decks)})", flush=True)
             try:
-                process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", DECK, "-o", LOG], cwd=worker, env=environment,
+                process = subprocess.Popen(["ngspice", "-b", DECK, "-o", LOG], cwd=worker, env=environment,
                                            stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT)
             except OSError as error:
                 fail(f"run {name} could not start ngspice: {error}")
@@ -153,8 +195,8 @@ def run_decks(decks, folder, jobs=None, expected=(), niceness=0):
 
     # stop starting runs after the first failure, and let the running ones finish
     results = {}
-    with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
-        futures = {name: pool.submit(run, name) for name in decks}
+    with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as executor:
+        futures = {name: executor.submit(run, name) for name in decks}
         for name, future in futures.items():
             try:
                 result = future.result()

@@ -1,5 +1,6 @@
 # Macro testbench decks
 
+import math
 import os
 from pathlib import Path
 
@@ -14,28 +15,65 @@ VIEWS = {
 VVP = ROOT / "build/rtl/conv_ctrl_cosim.vvp"
 
 T_REF = 10e-9
-FIRST_CLOCK = 5e-9
 EDGE = 100e-12
-RESET_RELEASE = 20.05e-9
+RESET_RELEASE = 0.3e-9
+# The logic leaves reset in four clk_ref edges (two for the reset synchronizer, then HOLD and
+# RELEASE). The bench gives them at 2.2 ns, so that a Start can follow within 15 ns.
+WAKE_FIRST = 0.8e-9
+WAKE_PERIOD = 2.2e-9
+WAKE_HIGH = 1e-9
+WAKE_EDGES = 4
+# The 100 MHz clock begins at or after this time, a nanosecond after the last wake pulse
+GRID_FROM = WAKE_FIRST + (WAKE_EDGES - 1) * WAKE_PERIOD + WAKE_HIGH + 1e-9
 COUNT_RING = [f"count_ring_{bit}" for bit in range(5, -1, -1)]
 COUNT_REF = [f"count_ref_{bit}" for bit in range(2, -1, -1)]
 PINS = ["start", "clk_ref", "rst_n", "test", *COUNT_RING, *COUNT_REF, "count_valid", "done", "div_out"]
 SAVED = ["start", "clk_ref", "count_valid", "done", *COUNT_RING, *COUNT_REF, "div_out"]
 
 
-def clock_edge(index):
-    """Time of the 50% crossing of rising clk_ref edge number index at the source."""
-    return FIRST_CLOCK + EDGE / 2 + index * T_REF
+def start_at(fraction):
+    """Start time, and a rising edge of the 100 MHz clock, for a Start fraction of a period after that edge.
+
+    The logic samples the Start on the falling clk_ref edge, so only the edges after the Start
+    must be those of the regular clock. A Start in the high half of a period keeps its rising
+    edge in the grid, and one in the low half has none before it, so every Start comes within
+    half a period of GRID_FROM.
+    """
+    if not 0 <= fraction < 1:
+        raise ValueError(f"a Start phase is a fraction of a period from 0 to 1, got {fraction!r}")
+    start = GRID_FROM + (fraction if fraction < 0.5 else fraction - 0.5) * T_REF
+    return start, start - fraction * T_REF
+
+
+def clock_edges(grid, t_end):
+    """Rising clk_ref edges and their high times: the wake pulses, then the 100 MHz grid through grid."""
+    edges = [(WAKE_FIRST + index * WAKE_PERIOD, WAKE_HIGH) for index in range(WAKE_EDGES)]
+    first = grid + math.ceil((GRID_FROM - grid) / T_REF - 1e-6) * T_REF
+    edge = first
+    while edge < t_end:
+        edges.append((edge, T_REF / 2))
+        edge += T_REF
+    return edges
+
+
+def _clock_source(grid, t_end):
+    points = ["0 0"]
+    for edge, high in clock_edges(grid, t_end):
+        points += [f"{edge - EDGE / 2:.12g} 0", f"{edge + EDGE / 2:.12g} {{vdd}}",
+                   f"{edge + high - EDGE / 2:.12g} {{vdd}}", f"{edge + high + EDGE / 2:.12g} 0"]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vclk clk_source 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def _ramp(node):
     return f"min(max((time - v({node}) * 1e-9) / {EDGE:g}, 0), 1)"
 
 
-def deck(title, view, header, netlist, vdd, t_end, pulses, test=None, extra_saves=(), control=(), max_step=10e-12):
+def deck(title, view, header, netlist, vdd, t_end, pulses, grid, test=None, extra_saves=(), control=(), max_step=10e-12):
     """One transient of the whole macro.
 
     pulses: Start pulses as (rise, fall) times of the source ramps' midpoints, in seconds.
+    grid: the midpoint of one rising edge of the 100 MHz clock that follows the wake pulses.
     The source nodes t_rise<k> and t_fall<k> hold these times in ns, so a control block
     can move a pulse with alter while a run is stopped.
     test: (on, off) times of the TEST pin, or None.
@@ -61,8 +99,8 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, test=None, extra_save
         "rsupply supply vdd 1",
         "vload vdd_load 0 {vdd}",
         "",
-        "* Reference clock, 100 MHz, 100 ps edges through 200 Ohm",
-        f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_CLOCK:g} {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:g} {T_REF:g})",
+        "* Reference clock, wake pulses then 100 MHz, 100 ps edges through 200 Ohm",
+        _clock_source(grid, t_end),
         "rclk clk_source clk_ref 200",
         "",
         "* Start pulses, 100 ps edges through 1 kOhm",

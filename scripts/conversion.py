@@ -37,12 +37,12 @@ def main():
 
     # Two held-ring runs and one conversion
     common = dict(view="rtl", header=header, netlist=netlist, vdd=vdd)
-    rise = stimulus.clock_edge(6) + args.phase * stimulus.T_REF
+    rise, grid = stimulus.start_at(args.phase)
     t_end = rise + 450e-9
     decks = calibration.decks(common, vdd)
     sys.path.insert(0, str(stimulus.ROOT / "benches"))
     from sweep import conversion_control
-    decks["conversion"] = stimulus.deck("kaoringstamp conversion", pulses=[(rise, rise + 5e-9)], t_end=t_end,
+    decks["conversion"] = stimulus.deck("kaoringstamp conversion", pulses=[(rise, rise + 5e-9)], grid=grid, t_end=t_end,
                                         control=conversion_control(vdd, rise, t_end), **common)
     print(f"conversion: three runs in {folder}, a few minutes", flush=True)
     stimulus.prepare(folder, decks)

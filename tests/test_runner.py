@@ -2,6 +2,7 @@
 
 import math
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -48,6 +49,11 @@ class RunnerTest(unittest.TestCase):
         patch.start()
         self.addCleanup(patch.stop)
 
+        # keep these runs out of the cores that running benches share
+        pool = mock.patch.object(runner, "POOL", self.folder / "pool")
+        pool.start()
+        self.addCleanup(pool.stop)
+
     def tearDown(self):
         self.scratch.cleanup()
 
@@ -69,11 +75,31 @@ class RunnerTest(unittest.TestCase):
             expected = 1e-9 + tau * math.log(20 * tau / 1e-9 * math.expm1(1e-10 / tau))
             self.assertAlmostEqual(crossing, expected, delta=5e-12)
 
-    def test_lower_priority(self):
-        print("runner: a run at lower priority still runs and is timed", flush=True)
-        runs = runner.run_decks({"rc": RC_DECK.format(resistance="1k")}, self.folder / "runs", niceness=5, expected=["rc.txt"])
+    def test_urgent_run(self):
+        print("runner: a run named urgent runs and is timed", flush=True)
+        runs = runner.run_decks({"rc": RC_DECK.format(resistance="1k")}, self.folder / "runs", urgent=["rc"],
+                                pool=self.folder / "pool", expected=["rc.txt"])
         self.assertGreaterEqual(runs["rc"].cpu_seconds, 0.0)
         self.assertIn("threads 1", (runs["rc"].folder / "run.log").read_text())
+
+    def test_core_pool(self):
+        print("runner: cores are shared, and the first is kept for urgent runs", flush=True)
+        pool = self.folder / "pool"
+        stop = threading.Event()
+        stop.set()
+        with runner.core(False, pool, cores=3) as first, runner.core(False, pool, cores=3) as second:
+            self.assertEqual({first, second}, {1, 2})
+            with self.assertRaisesRegex(runner.RunError, "waiting for a core"):
+                with runner.core(False, pool, cores=3, stop=stop):
+                    pass
+            with runner.core(True, pool, cores=3) as urgent:
+                self.assertEqual(urgent, 0)
+                with self.assertRaisesRegex(runner.RunError, "waiting for a core"):
+                    with runner.core(True, pool, cores=3, stop=stop):
+                        pass
+        # released cores are free again, in any order of release
+        with runner.core(False, pool, cores=3) as again:
+            self.assertEqual(again, 1)
 
     def test_error_in_log(self):
         print("runner: an ngspice error must raise, with the run and its line", flush=True)
@@ -113,8 +139,8 @@ class RunnerTest(unittest.TestCase):
             runner.run_decks({"../rc": deck}, self.folder)
         with self.assertRaisesRegex(ValueError, "positive integer"):
             runner.run_decks({"rc": deck}, self.folder, jobs=0)
-        with self.assertRaisesRegex(ValueError, "niceness"):
-            runner.run_decks({"rc": deck}, self.folder, niceness=20)
+        with self.assertRaisesRegex(ValueError, "urgent names unknown runs"):
+            runner.run_decks({"rc": deck}, self.folder, urgent=["other"])
         with self.assertRaisesRegex(ValueError, "unknown runs"):
             runner.run_decks({"rc": deck}, self.folder, expected={"other": ["rc.txt"]})
         with self.assertRaisesRegex(ValueError, "not one string"):

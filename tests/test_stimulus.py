@@ -8,7 +8,7 @@ from kaoringstamp import stimulus
 class DeckTest(unittest.TestCase):
     def deck(self, **changes):
         settings = dict(title="t", view="rtl", header="h.spice", netlist="n.spice", vdd=1.8, t_end=300e-9,
-                        pulses=[(70e-9, 75e-9)])
+                        pulses=[(70e-9, 75e-9)], grid=10.3e-9)
         return stimulus.deck(**(settings | changes))
 
     def test_start_pulse_times(self):
@@ -31,9 +31,40 @@ class DeckTest(unittest.TestCase):
         self.assertIn("xload_done done 0 0 vdd_load vdd_load", text)
         self.assertIn("cload_div div_out 0 0.5p", text)
 
-    def test_clock_edge(self):
-        print("clock_edge: midpoint of the rising edge")
-        self.assertAlmostEqual(stimulus.clock_edge(6), 65.05e-9, delta=1e-15)
+    def test_start_at(self):
+        print("start_at: a Start in the high half waits for its grid edge, one in the low half comes at once")
+        early, grid = stimulus.start_at(0.25)
+        self.assertAlmostEqual(grid, stimulus.GRID_FROM, delta=1e-15)
+        self.assertAlmostEqual(early - grid, 2.5e-9, delta=1e-15)
+        late, grid = stimulus.start_at(0.75)
+        self.assertAlmostEqual(late, stimulus.GRID_FROM + 2.5e-9, delta=1e-15)
+        self.assertAlmostEqual(late - grid, 7.5e-9, delta=1e-15)
+        for fraction in (-0.1, 1.0):
+            with self.assertRaises(ValueError):
+                stimulus.start_at(fraction)
+
+    def test_clock_edges(self):
+        print("clock_edges: four wake pulses, then the grid from GRID_FROM on, every edge after the Start on the grid")
+        # the sweep's 16 phases, and the edges of each half period
+        for fraction in [(phase + 0.37) / 16 for phase in range(16)] + [0.0, 0.499, 0.5]:
+            start, grid = stimulus.start_at(fraction)
+            edges = stimulus.clock_edges(grid, start + 50e-9)
+            wake = [edge for edge, high in edges if high == stimulus.WAKE_HIGH]
+            self.assertEqual(len(wake), 4)
+            regular = [edge for edge, high in edges if high == stimulus.T_REF / 2]
+            self.assertGreaterEqual(regular[0], stimulus.GRID_FROM - 1e-15)
+            self.assertTrue(all(abs((edge - grid) / stimulus.T_REF - round((edge - grid) / stimulus.T_REF)) < 1e-6 for edge in regular))
+            # the first falling edge after the Start is the grid's own
+            falls = [edge + high for edge, high in edges if edge + high > start]
+            expected = grid + stimulus.T_REF / 2 + stimulus.T_REF * (fraction >= 0.5)
+            self.assertAlmostEqual(falls[0], expected, delta=1e-15)
+            self.assertLess(start, 15e-9)
+            self.assertGreaterEqual(start, stimulus.GRID_FROM)
+
+    def test_clock_source(self):
+        print("deck: the clock source is a PWL with 100 ps edges centred on the edge times")
+        text = self.deck()
+        self.assertIn("vclk clk_source 0 pwl(0 0 7.5e-10 0 8.5e-10 {vdd} 1.75e-09 {vdd} 1.85e-09 0 2.95e-09 0", text)
 
     def test_bad_input_fails(self):
         print("deck: an unknown view, no pulse, and a pulse that falls first fail")
