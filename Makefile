@@ -1,19 +1,24 @@
 # kaoringstamp build
 PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+# The named kit cell in the RTL is simulated from the kit's own functional model
+KIT_VERILOG := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+LOGIC_INPUTS := clk_ref,ring_clk,run,start_level,rst_n,test
+# fast leaves through its named kit cell, which the d_cosim view instantiates itself
+LOGIC_OUTPUTS := clear,count_ring_5,count_ring_4,count_ring_3,count_ring_2,count_ring_1,count_ring_0,count_ref_2,count_ref_1,count_ref_0,count_valid,done,div
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all setup conversion rtl synth cells test signoff clean
+.PHONY: all setup conversion rtl synth cells pins test signoff clean
 
-all: rtl synth cells
+all: rtl synth cells pins
 
 # Icarus view of conv_ctrl for d_cosim
 rtl: $(BUILD)/rtl/conv_ctrl_cosim.vvp
 
 $(BUILD)/rtl/conv_ctrl_cosim.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s conv_ctrl_cosim $^
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ -s conv_ctrl_cosim $^ $(KIT_VERILOG)
 
 # Transistor view of conv_ctrl on sky130_fd_sc_hd cells
 synth: $(BUILD)/spice/conv_ctrl.spice
@@ -31,6 +36,13 @@ cells: $(BUILD)/spice/sky130_fd_sc_hd.spice
 
 $(BUILD)/spice/sky130_fd_sc_hd.spice: $(KIT_HD)/spice/sky130_fd_sc_hd.spice kaoringstamp/kit_cells.py
 	$(PYTHON) -m kaoringstamp.kit_cells $< $@
+
+# Input loads and output stages of the logic, as a few kit transistors for the d_cosim view and benches
+pins: $(BUILD)/spice/conv_ctrl_pins.spice
+
+$(BUILD)/spice/conv_ctrl_pins.spice: $(BUILD)/spice/conv_ctrl.spice kaoringstamp/pin_loads.py
+	$(PYTHON) -m kaoringstamp.pin_loads $< --kit $(BUILD)/spice/conv_ctrl_cells.spice --top conv_ctrl \
+		--inputs $(LOGIC_INPUTS) --outputs $(LOGIC_OUTPUTS) --out $@
 
 # Python packages
 setup:

@@ -1,5 +1,6 @@
 # Accumulated ring jitter, an estimate from .noise on one ring stage
 
+import argparse
 import os
 import re
 import sys
@@ -10,23 +11,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kaoringstamp import jitter, runner, waves  # noqa: E402
 from kaoringstamp.decode import REF_PERIOD  # noqa: E402
-from kaoringstamp.stimulus import KIT_CELLS  # noqa: E402
+from kaoringstamp.stimulus import KIT_CELLS, ROOT  # noqa: E402
 
 NOISE_FREQUENCY = 1e9
 # fast and slow mode, output falling (input high) and rising (input low)
 STATES = [(mode, edge) for mode in ("fast", "slow") for edge in ("fall", "rise")]
+# A stage in the middle of the ring, and its next stage
+STAGE_NETS = {"outa": "a7", "outb": "b7", "nexta": "a8", "nextb": "b8"}
+
+
+def stage_text():
+    """The stage subcircuit of the ring's schematic, which an extracted ring no longer holds."""
+    text = (ROOT / "spice/sro_ring.spice").read_text()
+    found = re.search(r"(?ims)^\.subckt sro_stage\b.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise ValueError("spice/sro_ring.spice holds no sro_stage")
+    return found[0]
+
+
+def wiring_lines(netlist):
+    """Capacitors that put the extracted wiring of a middle ring node on the stage's nodes."""
+    text = Path(netlist).read_text()
+    if re.search(r"(?im)^\.subckt sro_stage\b", text):
+        return ["* schematic ring: the stage carries its own wire estimates"]
+    lines = ["* wiring of the extracted ring's middle nodes"]
+    for node, net in STAGE_NETS.items():
+        farads = jitter.wiring(text, net)
+        lines.append(f"cwire_{node} {node} 0 {farads:.4g}")
+        print(f"wiring of {net}, extracted: {farads * 1e15:.2f} fF, on {node}", flush=True)
+    return lines
 
 
 def noise_deck(header, netlist, vdd):
     """One released stage, its output held at mid-swing by a source whose current is sensed.
 
     The stage's next stage loads it. Its input sits at the rail that drives the output edge,
-    so the noise and the charging current come from the bias of a real transition.
+    so the noise and the charging current come from the bias of a real transition. The stage
+    is the schematic's, with the wiring of the ring's middle nodes where the ring is extracted.
     """
     lines = [
         "* sro_stage noise at mid-swing",
         f'.include "{header}"',
-        f'.include "{netlist}"',
+        stage_text(),
+        *wiring_lines(netlist),
         "vsupply vdd 0 {vdd}",
         "vfast fast 0 dc {vdd}",
         "vfastb fastb 0 dc 0",
@@ -94,7 +121,10 @@ def read_value(path):
     return float(found[0])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Accumulated ring jitter, an estimate from .noise on one stage")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    args = parser.parse_args(argv)
     started = time.time()
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -103,7 +133,8 @@ def main():
     print(f"jitter at {corner}: .noise on one stage at mid-swing, and the ring's slow frequency", flush=True)
     expected = {"noise": [f"{kind}_{mode}_{edge}.txt" for kind in ("current", "noise") for mode, edge in STATES],
                 "ring": ["waves.txt"]}
-    runs = runner.run_decks({"noise": noise_deck(header, netlist, vdd), "ring": ring_deck(header, netlist)}, folder, expected=expected)
+    runs = runner.run_decks({"noise": noise_deck(header, netlist, vdd), "ring": ring_deck(header, netlist)}, folder,
+                           jobs=args.workers, expected=expected)
 
     # Slow ring frequency over the last part of the run
     data = waves.read(folder / "ring" / "waves.txt", ["v(tap)"])
@@ -124,8 +155,9 @@ def main():
         print(f"{mode} {edge}: charging current {abs(current) * 1e6:.1f} uA, noise current "
               f"{density ** 0.5 * 1e12:.3f} pA/rtHz at {NOISE_FREQUENCY / 1e9:g} GHz", flush=True)
     result = jitter.accumulated(modes)
-    print(f"slow ring {f_low / 1e6:.1f} MHz; running time {fast_time * 1e9:.0f} ns fast and {slow_time * 1e9:.1f} ns slow a conversion",
-          flush=True)
+    print(f"slow ring {f_low / 1e6:.1f} MHz; running time {fast_time * 1e9:.1f} ns fast and {slow_time * 1e9:.1f} ns slow a conversion, "
+          f"from the cycle timing of conv_ctrl: slow for half a reference period and one slow period a cycle, "
+          f"fast for the rest of each two-period cycle and one period before R_0", flush=True)
     print("estimate from .noise: white noise at mid-swing only, flicker noise not carried", flush=True)
     cpu = sum(run.cpu_seconds for run in runs.values())
     print(f"bench time jitter {corner}: {time.time() - started:.0f} s wall, {cpu:.0f} s ngspice CPU in {len(runs)} runs", flush=True)

@@ -1,6 +1,7 @@
 # Ring jitter estimate from stage noise
 
 import math
+import re
 
 BOLTZMANN = 1.380649e-23
 
@@ -32,12 +33,38 @@ def accumulated(modes):
 
 
 def running_times(f_low, ref_period, cycles=10):
-    """Mean fast and slow running time of the ring in one conversion.
+    """Mean fast and slow running time of the ring in one conversion, from the cycle timing of conv_ctrl.
 
-    Each residue lies between 0.5 and 1.5 periods of its clock, one period on average. The ring
-    runs fast from Start to R_0, from each E_i to R_(i+1), and from E_9 until it is held at R_10,
-    and slow from each R_i to E_i.
+    Each cycle lasts two reference periods. At R_i the ring goes slow; the ring side sees the
+    reference flag half a period later, on average half a slow period before its next falling
+    edge, and takes E_i on the rising edge after that, so the ring runs slow for T_ref/2 + T_L
+    on average and fast for the rest of the cycle. Before R_0 it runs fast for one reference
+    period on average, and it is held from R_10.
     """
     if not (f_low > 0 and ref_period > 0 and cycles >= 1):
         raise ValueError(f"f_low {f_low}, ref_period {ref_period} and cycles {cycles} must be positive")
-    return (cycles + 1) * ref_period, cycles / f_low
+    slow = cycles * (ref_period / 2 + 1 / f_low)
+    if slow >= cycles * 2 * ref_period:
+        raise ValueError(f"a slow period of {1 / f_low:.4g} s leaves no fast running in a cycle of {2 * ref_period:.4g} s")
+    return ref_period + cycles * 2 * ref_period - slow, slow
+
+
+def wiring(text, net):
+    """Total capacitance in farads of the capacitors that touch net in an extracted netlist.
+
+    A coupling capacitor to another net counts in full, as if that net were still.
+    """
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+    total, found = 0.0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c") or net not in words[1:3]:
+            continue
+        match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnu]?)f?", words[3].lower())
+        if not match:
+            raise ValueError(f"cannot read the capacitor {line.strip()}")
+        total += float(match[1]) * units[match[2]]
+        found += 1
+    if not found:
+        raise ValueError(f"no capacitor touches the net {net}")
+    return total

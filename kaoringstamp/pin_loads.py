@@ -123,14 +123,15 @@ def _device(name, drain, gate, source, polarity, width):
 
 
 def subcircuits(gates, stages, top):
-    """SPICE text: the input loads, and one inverter for each output stage, driven from a node name_b."""
-    lines = [f".subckt {top}_loads {' '.join(gates)} vdd vss"]
+    """SPICE text: a load subcircuit for each input, and one inverter for each output stage, driven from a node name_b."""
+    lines = []
     for name, gate in gates.items():
+        lines.append(f".subckt {top}_load_{name} {name} vdd vss")
         for polarity in ("n", "p"):
             if gate.get(polarity):
                 rail = RAILS[polarity]
-                lines.append(_device(f"{polarity}_{name}", rail, name, rail, polarity, gate[polarity]))
-    lines += [f".ends {top}_loads", ""]
+                lines.append(_device(polarity, rail, name, rail, polarity, gate[polarity]))
+        lines += [f".ends {top}_load_{name}", ""]
     lines.append(f".subckt {top}_outputs {' '.join(f'{name}_b' for name in stages)} {' '.join(stages)} vdd vss")
     for name, stage in stages.items():
         for polarity in ("n", "p"):

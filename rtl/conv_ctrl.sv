@@ -25,6 +25,7 @@ module conv_ctrl (
   logic test_mode;
   logic [5:0] ring_count;
   logic div_raw;
+  logic fast_logic;
 
   reset_sync u_reset_sync (
       .clk      (clk_ref),
@@ -60,7 +61,14 @@ module conv_ctrl (
   );
 
   // Each flag changes on its own clock edge and only one at a time, so the XNOR is glitch free
-  assign fast = test_mode ? start_level : ~(flag_ref ^ flag_ring);
+  assign fast_logic = test_mode ? start_level : ~(flag_ref ^ flag_ring);
+
+  // One named kit cell drives the ring's fast-line drivers, in the netlist and in the d_cosim
+  // view alike, so that both views switch the ring with the same edge
+  (* keep *) sky130_fd_sc_hd__buf_4 u_fast_driver (
+      .A(fast_logic),
+      .X(fast)
+  );
   assign div  = test_mode & div_raw;
 
 endmodule

@@ -36,13 +36,39 @@ class RunningTimesTest(unittest.TestCase):
     def test_known_answer(self):
         print("running_times: 320 MHz slow ring, 10 ns reference")
         fast, slow = jitter.running_times(320e6, 10e-9)
-        self.assertAlmostEqual(fast, 110e-9, delta=1e-15)
-        self.assertAlmostEqual(slow, 10 / 320e6, delta=1e-15)
+        # slow 10 x (5 + 3.125) ns; fast 10 ns before R_0 and 10 x (20 - 8.125) ns
+        self.assertAlmostEqual(slow, 81.25e-9, delta=1e-15)
+        self.assertAlmostEqual(fast, 128.75e-9, delta=1e-15)
+
+    def test_slower_ring_runs_slow_longer(self):
+        print("running_times: a slower ring runs slow longer, and the conversion keeps its length")
+        fast, slow = jitter.running_times(200e6, 10e-9)
+        self.assertAlmostEqual(slow, 100e-9, delta=1e-15)
+        self.assertAlmostEqual(fast + slow, 210e-9, delta=1e-15)
 
     def test_bad_input_fails(self):
-        print("running_times: zero frequency fails")
+        print("running_times: zero frequency, and a ring too slow for a cycle, fail")
         with self.assertRaises(ValueError):
             jitter.running_times(0, 10e-9)
+        with self.assertRaises(ValueError):
+            jitter.running_times(60e6, 10e-9)
+
+
+class WiringTest(unittest.TestCase):
+    NETLIST = "\n".join([".subckt sro_ring a7 b7 vss", "Cw0 a7 b7 1.4e-15", "Cw1 a6 a7 0.5f", "Cw2 a7 vss 4.2e-15",
+                          "Cw3 b7 vss 3e-15", "X1 a7 b7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", ".ends"])
+
+    def test_known_answer(self):
+        print("wiring: every capacitor on the net counts, in its own unit, and no other")
+        self.assertAlmostEqual(jitter.wiring(self.NETLIST, "a7"), 6.1e-15, delta=1e-21)
+        self.assertAlmostEqual(jitter.wiring(self.NETLIST, "b7"), 4.4e-15, delta=1e-21)
+
+    def test_missing_and_garbled_fail(self):
+        print("wiring: a net with no capacitor, and a value that cannot be read, fail")
+        with self.assertRaises(ValueError):
+            jitter.wiring(self.NETLIST, "a8")
+        with self.assertRaises(ValueError):
+            jitter.wiring(self.NETLIST.replace("4.2e-15", "4.2x"), "a7")
 
 
 if __name__ == "__main__":
