@@ -9,9 +9,9 @@ LOGIC_OUTPUTS := clear,count_ring_5,count_ring_4,count_ring_3,count_ring_2,count
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all setup conversion rtl synth cells pins test signoff clean
+.PHONY: all setup conversion rtl synth cells pins layout extract test signoff clean
 
-all: rtl synth cells pins
+all: rtl synth cells pins layout extract
 
 # Icarus view of conv_ctrl for d_cosim
 rtl: $(BUILD)/rtl/conv_ctrl_cosim.vvp
@@ -33,12 +33,19 @@ $(BUILD)/spice/conv_ctrl.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl.sv k
 
 # Ring layout, drawn by a KLayout script
 PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: layout
 layout: $(BUILD)/gds/sro_ring.gds
 
 $(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/sro_ring.py $@
+
+# Extracted ring: Magic's netlist through signoff, then its parallel fingers merged, so that
+# every bench simulates as many transistors as the schematic holds
+extract: $(BUILD)/extracted/sro_ring_merged.spice
+
+$(BUILD)/extracted/sro_ring_merged.spice: $(BUILD)/gds/sro_ring.gds spice/sro_ring.spice kaoringstamp/merge_fingers.py
+	signoff extract layout/extract.toml sro_ring
+	$(PYTHON) -m kaoringstamp.merge_fingers $(BUILD)/extracted/sro_ring.spice $@
 
 # Kit cells with junction estimates, for every command bench
 cells: $(BUILD)/spice/sky130_fd_sc_hd.spice

@@ -6,6 +6,8 @@
 .include ../spice/start_rx.spice
 .include ../spice/sro_ring.spice
 .include ../spice/ring_buf.spice
+* The logic's input loads as synthesized, built by make
+.include ../build/spice/conv_ctrl_pins.spice
 .param vdd=1.8
 
 * Supply through 1 Ohm
@@ -21,10 +23,12 @@ vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rclear clear_src clear_in 1k
 xclear clear_in 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
 
-* Frequency control, fast until 18 ns, then slow
-vfast fast_src 0 pwl(0 {vdd} 18n {vdd} 18.1n 0)
+* Frequency control through the logic's named fast cell, 100 ps edge through 1 kOhm
+* The source stays fast until the control block moves t_slow (in ns) to its place.
+vt_slow t_slow 0 dc 1e6
+bfast fast_src 0 v = {vdd} * (1 - min(max((time - v(t_slow) * 1e-9) / 100p, 0), 1))
 rfast fast_src fast_in 1k
-xfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+xfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_4
 
 * Blocks
 xrx start clear start_fast run start_level vdd 0 start_rx
@@ -32,36 +36,53 @@ xring start_fast run fast tap tapb vdd 0 sro_ring
 xbuf tap ring_clk vdd 0 ring_buf
 xdummy tapb dummy_clk vdd 0 ring_buf
 
-* Logic inputs on run and start_level
-xrunload run 0 0 vdd vdd run_load sky130_fd_sc_hd__inv_1
-xlevelload start_level 0 0 vdd vdd level_load sky130_fd_sc_hd__inv_1
+* Logic inputs on run, start_level and the ring clock; the dummy buffer drives only its wire
+xrunload run vdd 0 conv_ctrl_load_run
+xlevelload start_level vdd 0 conv_ctrl_load_start_level
+xclkload ring_clk vdd 0 conv_ctrl_load_ring_clk
 
-* Clock loads, 27 fF of inputs for 14 flip-flop clock pins
-xclk1 ring_clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_4
-xclk2 ring_clk 0 0 vdd vdd clk2 sky130_fd_sc_hd__inv_4
-xclk3 ring_clk 0 0 vdd vdd clk3 sky130_fd_sc_hd__inv_4
-xdum1 dummy_clk 0 0 vdd vdd dum1 sky130_fd_sc_hd__inv_4
-xdum2 dummy_clk 0 0 vdd vdd dum2 sky130_fd_sc_hd__inv_4
-xdum3 dummy_clk 0 0 vdd vdd dum3 sky130_fd_sc_hd__inv_4
-
-* Wire estimates, clock nets
+* Wire estimates of the top level
 cwclk ring_clk 0 10f
 cwdum dummy_clk 0 10f
-
-* Wire estimates, top-level nets
 cw_start_fast start_fast 0 3f
 cw_run run 0 5f
 
 * Step of 10 ps, also the largest internal step
 * Against a 2 ps step this reads the ratio 0.4% low and the first edge 0.1 ps
-* late at typical, and runs about 3.5 times faster. The window holds four
-* slow periods after 21 ns at ss_cold.
+* late at typical, and runs about 3.5 times faster. The run counts ring edges:
+* six fast ones from the Start, then the switch to slow, then five slow ones. The
+* bound holds them for a ring 30% slower than the slowest drawn ring (ss_cold,
+* T_H 3.8 ns and T_L 8.9 ns).
 .options klu
-.tran 10p 42n 0 10p
+.tran 10p 90n 0 10p
 
 .control
+stop when time > 1n
 run
 let half = v(vsrc)[0] / 2
+
+* six fast rising edges from the Start, then slow
+repeat 6
+  delete all
+  stop when v(tap) > $&half
+  resume
+  delete all
+  stop when v(tap) < $&half
+  resume
+end
+let t_switch = time[length(time) - 1]
+let switch_ns = t_switch * 1e9
+alter vt_slow dc = $&switch_ns
+
+* five slow rising edges
+repeat 5
+  delete all
+  stop when v(tap) > $&half
+  resume
+  delete all
+  stop when v(tap) < $&half
+  resume
+end
 
 * First edge, window of 1 ns after the Start pin crossing
 * The probe adds a full step just after the window, so that a ring that never
@@ -75,16 +96,16 @@ if first_edge_ps > 1000
 end
 print first_edge_ps
 
-* Frequencies, 4 fast and 3 slow periods after settling
+* Frequencies, 4 fast and 3 slow periods, the first edge of each mode skipped
 * A missing edge leaves a time at 0, and no ratio is printed.
 let t_fast_first = 0
 let t_fast_last = 0
 let t_slow_first = 0
 let t_slow_last = 0
-meas tran t_fast_first when v(tap)=$&half rise=1 from=6n > /dev/null
-meas tran t_fast_last when v(tap)=$&half rise=5 from=6n > /dev/null
-meas tran t_slow_first when v(tap)=$&half rise=1 from=21n > /dev/null
-meas tran t_slow_last when v(tap)=$&half rise=4 from=21n > /dev/null
+meas tran t_fast_first when v(tap)=$&half rise=2 from=$&t_pin > /dev/null
+meas tran t_fast_last when v(tap)=$&half rise=6 from=$&t_pin > /dev/null
+meas tran t_slow_first when v(tap)=$&half rise=2 from=$&t_switch > /dev/null
+meas tran t_slow_last when v(tap)=$&half rise=5 from=$&t_switch > /dev/null
 if t_fast_last > t_fast_first
   if t_slow_last > t_slow_first
     let ratio = (4 / (t_fast_last - t_fast_first)) / (3 / (t_slow_last - t_slow_first))

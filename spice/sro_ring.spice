@@ -44,10 +44,6 @@ xdnb outb inb snb vss sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 as={0.29*wdn} ad={0
 xhpb outb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum, only holds a node
 xcpb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ as xcpa
 xcnb outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ as xcna
-
-* wire estimates, stage to stage
-cwa outa vss 3.5f
-cwb outb vss 3.5f
 .ends sro_stage
 
 * Release gate, NOR of start_fast (input a) and run
@@ -94,10 +90,4 @@ xstage11 a10 b10 a11 b11 fast_line fast_line_b vdd vss vdd vss sro_stage
 xstage12 a11 b11 a12 b12 fast_line fast_line_b vdd vss vdd vss sro_stage
 xstage13 a12 b12 a13 b13 fast_line fast_line_b vdd vss vdd vss sro_stage
 xstage14 a13 b13 a14 b14 fast_line fast_line_b vdd vss vdd vss sro_stage
-
-* wire estimates, switch and release lines
-cwfast fast_line vss 35f
-cwfastb fast_line_b vss 35f
-cwrel release vss 5f
-cwrelb releaseb vss 5f
 .ends sro_ring
