@@ -8,8 +8,10 @@ LOGIC_INPUTS := clk_ref,ring_clk,run,start_level,rst_n,test
 LOGIC_OUTPUTS := clear,count_ring_5,count_ring_4,count_ring_3,count_ring_2,count_ring_1,count_ring_0,count_ref_2,count_ref_1,count_ref_0,count_valid,done,div
 BUILD := build
 export TMPDIR := /tmp
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion rtl synth cells pins layout extract test signoff clean
+.PHONY: all setup conversion rtl synth cells pins layout extract test signoff logic-corners crossed clean
 
 all: rtl synth cells pins layout extract
 
@@ -73,6 +75,27 @@ test:
 
 signoff: all
 	signoff run signoff/kaoringstamp.toml
+	signoff run signoff/sro_ring.toml
+
+# The whole macro with the logic as transistors at the slow and fast corners, once, outside CI
+logic-corners: all
+	mkdir -p $(BUILD)/records
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/kaoringstamp.toml macro --corner $$corner 2>&1 | tee $(BUILD)/records/macro.$$corner.log || exit 1; \
+	done
+
+# Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
+# The corners run side by side with make -j3; their ngspice runs share the machine's cores.
+CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs
+crossed: $(foreach corner,$(CROSSINGS),$(BUILD)/records/crossed.$(corner).log)
+
+$(BUILD)/records/crossed.%.log: all
+	mkdir -p $(dir $@)
+	rm -f $@.part
+	for bench in ring jitter sweep; do \
+		signoff sim benches/crossed.toml $$bench --corner $* 2>&1 | tee -a $@.part || exit 1; \
+	done
+	mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)

@@ -50,3 +50,31 @@ The macro's conversion pair, with the logic as transistors, took 35 CPU minutes 
 Sweep timed out in CI
 ---------------------
 CI stopped the sweep at typical after its 40-minute time-out, with the three sweep corners, the rearm bench, the macro pair and the ring's 33 runs sharing 8 cores (2,777 s in all). That machine was slower than the one the benches were first timed on: the macro's three runs took 2,921 CPU seconds there against 2,156. On a third machine, about half as fast as the first, ``signoff sim`` of the sweep at typical took 7,185 CPU seconds, 400 s a run, against about 3,500 s on the first. Profiling one run showed the kit's transistor models taking almost all the time, so neither a looser tolerance nor a change of integration method helped (within 5% on a 127 ns run), and a 20 ps largest step saved only 18% of the CPU while the rms error grew from 0.82 to 2.26 ps. The fix trims what is not measured: the rearm runs now stop 7 ns after the clean conversion's done and run at a 20 ps step, the ring window is 42 ns in place of 50, with KLU, and each command bench's time-out is now 1.5 times or more its wall time in CI on the slower machine (sweep 76 of 120 minutes, macro 58 of 90, rearm 55 of 90). CI there took 4,643 s and passed.
+
+Layout: p-devices off the supply
+--------------------------------
+The first LVS of the drawn ring found 283 p-devices where the schematic holds 156, with 95 source and drain connections to vdd missing. The li strips for vdd stopped 20 nm short of the n-tap's li, because the strip end and the tap edge came from two different constants. The supply strips now run to the middle of their tap.
+
+Layout: vss joined only through the substrate
+---------------------------------------------
+signoff reported stage 0's hold device as reaching vss only through the substrate, although Magic's LVS matched. The top and bottom vss rails of the row were joined by nothing but the p-taps. A met2 strap in each dummy stage now joins them.
+
+Layout: poly contacts near p-diffusion, and nwell at the row ends
+-----------------------------------------------------------------
+Magic's full rules reported 409 poly contacts nearer than 0.235 um to p-diffusion, which the KLayout deck does not check, and too little nwell around p-diffusion at the ends of the row. The p-side contacts had been placed by the general contact-to-diffusion rule, and each cell's nwell ended at its own edge, which is enough only where another cell abuts it. The p row moved up 25 nm, and the nwell now extends 0.2 um past the cell sides.
+
+Layout: the ring's return loaded stage 14
+-----------------------------------------
+In the first cut the stages sat in ring order along one row, so stage 14's outputs ran back along the whole row to stage 0. Magic gave a14 and b14 31 fF of wiring against 8 fF on every other node, and fast_line_b coupled 8.7 fF onto a14 alone, so the frequency step at a switch depended on which stage held the edge. The stages are now interleaved (slots 7, 8, 6, 9, ..., 14, 0), every connection spans two pitches, each ring track has a vss shield on one side and a ring track on the other, and every node carries 12.1 to 13.0 fF. Turn-arounds first drawn as hairpins came out 0.9 fF light, because both legs of a hairpin are one net, and now run straight with a dead-end spur and a vss filler beside it.
+
+Layout: fast-line RC over 2 ps, and an off-grid strap
+-----------------------------------------------------
+With single via2 cuts the computed RC from the driver to the farthest switch was 2.36 ps, most of it in the cuts (8 Ohm each at the slow corner). The stage joints now use two cuts and the driver drop four, for 1.84 ps. A strap placed at the midpoint of two wires fell off the 5 nm grid (KLayout x.1b), so positions found by arithmetic are now rounded to the grid.
+
+First edge: the pass gate, not the release gate
+-----------------------------------------------
+With the drawn-wire estimates the first edge was 189 ps at ss_cold against a budget of 160 ps. Widening the release NOR's low-threshold input from 6 to 16 um gained only 5 ps, because the standard pass n-device stopped passing at about 0.76 V at ss_cold, start_fast crawled up on the weak p-device, and the wider gate loaded the pin behind the 1 kOhm source. A low-threshold 10 um pass n-device with the p-device cut to 6 um makes start_fast follow the pin by 7 ps instead of 31, and the first edge became 152 ps with the estimates. A stronger driver on pass_n cost 8.5 ps, because the Start edge lifts pass_n above the supply through the pass device's gate, and a second release NOR for the release inverter cost 6 ps through its load on start_fast. Both were dropped.
+
+First edge: the ring stopped slowly after clear
+-----------------------------------------------
+With a 1 um series pull-up in the release NOR, releaseb took up to 1.2 ns to rise after clear, and stage 0 could still pass an edge while it sat between the rails. A Start 2 ns after clear then found a pattern that was still settling, and its first edge was 222 ps at tt. The pull-up devices are now 2 um each, and releaseb rises in 0.48 ns at tt.

@@ -5,7 +5,9 @@ from . import decode, stimulus, waves
 START = stimulus.GRID_FROM
 TEST_ON = stimulus.RESET_RELEASE
 SETTLE = 30e-9
-PERIODS = 3
+# Two divided periods hold 32 ring periods, at least 48 ns, so a crossing read to 1 ps puts
+# f_H to 2e-5, ten times inside what beta2 needs
+PERIODS = 2
 # A bound far beyond the slowest ring at the slow corner; each run stops on its own count
 T_END = 1.5e-6
 RUNS = {"held_fast": None, "held_slow": START + 5e-9}
