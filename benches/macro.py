@@ -33,6 +33,7 @@ def pair_control(vdd):
         # first conversion, then clear asserted and released; the pins glitch while the supply comes up
         *stimulus.run_until(FIRST_START),
         *stimulus.resume_until(f"v(done) > {half:g}"),
+        *stimulus.resume_until(f"v(xtop.clear) > {half:g}"),
         *stimulus.resume_until(f"v(xtop.clear) < {half:g}"),
         # idle periods with Start still high, then Start falls
         *stimulus.resume_for((IDLE_PERIODS + 1) * stimulus.T_REF),

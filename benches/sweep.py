@@ -42,7 +42,8 @@ def conversion_control(vdd, start, t_end, span=False):
         "end",
     ]
     if span:
-        lines += [*stimulus.resume_until(f"v(xtop.clear) < {half:g}"),
+        lines += [*stimulus.resume_until(f"v(xtop.clear) > {half:g}"),
+                  *stimulus.resume_until(f"v(xtop.clear) < {half:g}"),
                   f"let t_fall = (time[length(time) - 1] + {SPAN_AFTER_REARM - stimulus.EDGE / 2:g}) * 1e9",
                   "alter vt_fall2 dc = $&t_fall",
                   *stimulus.resume_for(SPAN_AFTER_REARM + 5e-9)]
