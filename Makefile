@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion rtl synth cells pins layout extract test signoff logic-corners crossed clean
+.PHONY: all setup conversion rtl synth cells pins layout extract test signoff logic-corners crossed ladder clean
 
 all: rtl synth cells pins layout extract
 
@@ -39,7 +39,7 @@ layout: $(BUILD)/gds/sro_ring.gds
 
 $(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/sro_ring.py $@
+	$(PYTHON_EXE) layout/sro_ring.py $@ | tee $(BUILD)/gds/sro_ring.log
 
 # Extracted ring: Magic's netlist through signoff, then its parallel fingers merged, so that
 # every bench simulates as many transistors as the schematic holds
@@ -83,6 +83,11 @@ logic-corners: all
 	for corner in ss_cold ff_hot; do \
 		signoff sim signoff/kaoringstamp.toml macro --corner $$corner 2>&1 | tee $(BUILD)/records/macro.$$corner.log || exit 1; \
 	done
+
+# One sweep at typical with each fast line as an RC ladder along the row, once, outside CI
+ladder: all
+	mkdir -p $(BUILD)/records
+	signoff sim signoff/kaoringstamp.toml sweep_ladder --corner tt 2>&1 | tee $(BUILD)/records/sweep_ladder.tt.log
 
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
 # The corners run side by side with make -j3; their ngspice runs share the machine's cores.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kaoringstamp import calibration, decode, runner, stimulus, waves  # noqa: E402
+from kaoringstamp import calibration, decode, ladder, runner, stimulus, waves  # noqa: E402
 
 PHASES = 16
 WINDOW = 450e-9
@@ -66,9 +66,18 @@ def idle_edges(data, vdd, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="16-phase conversion sweep with the logic in d_cosim")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--ladder", type=Path, help="the layout script's log: split each fast line into an RC ladder")
     args = parser.parse_args(argv)
     started = time.time()
     corner, vdd, folder, common = stimulus.bench_setting("rtl")
+    if args.ladder:
+        stages, ohms = ladder.read_layout_log(args.ladder.read_text())
+        netlist = folder.parent / "cells_ladder.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(ladder.ladder(Path(common["netlist"]).read_text(), stages, ohms))
+        common["netlist"] = str(netlist)
+        print(f"fast lines as ladders along the row, {ohms['fast_line']:g} and {ohms['fast_line_b']:g} Ohm to the farthest switch",
+              flush=True)
     print(f"sweep at {corner}: {PHASES} conversions and two held-ring runs", flush=True)
 
     # Held ring, fast then slow
