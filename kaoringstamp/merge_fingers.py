@@ -7,6 +7,8 @@ from collections import defaultdict
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# SPICE scale suffixes; Magic writes a perimeter over 1000 um as, for example, 1.42394k
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -19,9 +21,10 @@ def _parameters(words, line):
     found = {}
     for word in words:
         key, equals, value = word.partition("=")
-        if not equals or not re.fullmatch(NUMBER, value):
+        match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf]?)", value.lower()) if equals else None
+        if not match:
             raise MergeError(f"line {line}: cannot read the parameter {word!r}")
-        found[key.lower()] = float(value)
+        found[key.lower()] = float(match[1]) * SCALE[match[2]]
     return found
 
 

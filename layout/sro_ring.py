@@ -5,10 +5,10 @@ import sys
 import klayout.db as db
 
 # device widths in um, as in spice/sro_ring.spice
-STAGE = dict(wmp=1.3, wmn=0.55, wdp=2.45, wdn=1.0, wsp=6.0, wsn=2.6, wep=16.0, wen=8.0, hold=0.42, couple=0.42)
+STAGE = dict(wmp=2.9, wmn=1.25, wdp=6.0, wdn=2.6, wsp=15.0, wsn=6.5, wep=24.0, wen=10.4, hold=0.42, couple=0.42)
 STAGE0 = dict(STAGE)
-RELEASE = dict(xpa=2.0, xpb=2.0, xna=16.0, xnb=2.0, xrelp=8.0, xreln=0.42)
-DRIVER = dict(xfcp=8.0, xfcn=4.0, xfip=1.3, xfin=0.65, xftp=8.0, xftn=4.0)
+RELEASE = dict(xpa=2.5, xpb=2.5, xna=24.0, xnb=2.0, xrelp=8.0, xreln=0.42)
+DRIVER = dict(xfcp=20.0, xfcn=10.0, xfip=3.2, xfin=1.6, xftp=20.0, xftn=10.0)
 
 LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
              mcon=(67, 44), met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20),
@@ -27,28 +27,32 @@ RC_LIMIT_PS = 2.0
 # Row geometry in um, a half stage drawn from its vss edge up to the shared ntap.
 # The p-side poly contacts sit 25 nm further from their diffusion than the n-side ones,
 # because Magic asks 0.235 um from a poly contact to p diffusion (licon.9 + psdm.5a).
+# The p row is 3 um tall, so that the wide p devices take few fingers and the stage stays
+# narrow, which keeps the ring tracks and the fast lines short.
 TAP = (0.13, 0.39)
 N_TOP, N_TALLEST = 1.96, 1.30
-P_BOTTOM, P_TALLEST = 3.055, 2.00
+P_BOTTOM, P_TALLEST = 3.055, 3.00
 N_PAD, P_PAD = N_TOP + 0.295, P_BOTTOM - 0.32
 NWELL = 2.50
-CENTRE = 5.48
+CENTRE = P_BOTTOM + P_TALLEST + 0.425
 H = 2 * CENTRE
 N_TRACK = dict(out=1.62, sn=1.22, vnb=0.82)
-P_TRACK = dict(out=3.25, sp=3.65, vpa=4.05)
+P_TRACK = dict(out=3.25, sp=3.85, vpa=4.45)
 MARGIN, GAP = 0.15, 0.30
 
 # Ring wiring on met3, below the centre for half B and mirrored for half A. From the centre
 # out: a vss shield, the rightward track, the leftward track, a vss shield and the fast line.
 # Every ring track thus has a shield on one side and another ring track on the other, at the
-# same gap, and the fast lines never face a ring track.
-FAST_Y, FAST_WIDTH, DROP_WIDTH = 1.60, 1.0, 0.80
-TRACK_WIDTH, TRACK_PITCH = 0.40, 0.95
+# same gap, and the fast lines never face a ring track. The tracks are minimum width at a
+# 1 um gap, to keep their sidewall coupling small.
+FAST_Y, FAST_WIDTH, DROP_WIDTH = 1.60, 1.0, 0.90
+SWITCH_WIDTH, SWITCH_CUTS, DROP_CUTS = 0.40, 2, 2
+TRACK_WIDTH, TRACK_PITCH = 0.30, 1.30
 RIGHTWARD_Y = CENTRE - TRACK_PITCH
 LEFTWARD_Y = CENTRE - 2 * TRACK_PITCH
 SHIELD_Y = (CENTRE - 3 * TRACK_PITCH, CENTRE, CENTRE + 3 * TRACK_PITCH)
-# Offset of the output stubs from the input. It keeps the two track ends at a stage 0.32 um
-# apart, just over the 0.3 um met3 spacing.
+# Offset of the output stubs from the input. It leaves 0.42 um between the two track ends at a
+# stage, over the 0.3 um met3 spacing.
 STUB = 0.72
 SLOTS = 17
 LIFT = H - 0.52
@@ -92,10 +96,11 @@ def via1(cell, x, y, pad=True):
 
 
 def via2(cell, x, y, cuts=1):
-    """Cuts in a column, 0.4 um apart."""
+    """Cuts in a column, 0.4 um apart, with a landing on met3 wide enough for a minimum track."""
     for index in range(cuts):
         square(cell, "via2", x, y + 0.4 * (index - (cuts - 1) / 2), 0.20)
     square(cell, "met2", x, y, 0.30, 0.37 + 0.4 * (cuts - 1))
+    square(cell, "met3", x, y, 0.33, 0.33 + 0.4 * (cuts - 1))
 
 
 def vertical(cell, x, y1, y2, width=0.30):
@@ -225,7 +230,7 @@ class Plan:
                   max(span(sizes["wdp"], P_TALLEST), span(sizes["wdn"], N_TALLEST)),
                   max(span(sizes["wsp"], P_TALLEST), span(sizes["wsn"], N_TALLEST), 1.16),
                   max(span(sizes["wep"], P_TALLEST), span(sizes["wen"], N_TALLEST), span(sizes["hold"], N_TALLEST), 3.20),
-                  span(sizes["couple"], N_TALLEST)]
+                  max(span(sizes["couple"], N_TALLEST), 1.00)]
         self.columns, x = [], MARGIN
         for column in widths:
             self.columns.append(x)
@@ -233,11 +238,14 @@ class Plan:
         self.width = max(round(x - GAP + MARGIN, 3), width)
         self.input = self.columns[1] - GAP / 2
         self.fast = self.columns[2] + 0.365
-        self.fastb = self.fast + 0.46
+        self.fastb = self.fast + SWITCH_WIDTH + 0.16
         self.release = self.columns[3] + 0.365
         self.releaseb = self.release + 0.60
         self.couple = self.columns[4] + 0.365
-        self.out_a, self.out_b = self.couple - 0.23, self.couple + 0.23
+
+        # Space outa and outb 0.8 um apart. They swing in antiphase along the whole stage, so
+        # their coupling counts twice.
+        self.out_a, self.out_b = self.couple - 0.40, self.couple + 0.40
 
         # Take each output up on a stub either side of the input, so that a connection leaving
         # rightward or leftward spans the same length.
@@ -329,8 +337,8 @@ def stage(name, plan, tie=False):
         vertical(cell, getattr(plan, name), H - RIGHTWARD_Y - 0.185, H - bottom + 0.16)
 
     # join the switch gates of both halves, and run the release gates to the top edge
-    vertical(cell, plan.fast, *switch_span(N_PAD, FAST_Y))
-    vertical(cell, plan.fastb, *switch_span(P_PAD, H - FAST_Y))
+    vertical(cell, plan.fast, *switch_span(N_PAD, FAST_Y), SWITCH_WIDTH)
+    vertical(cell, plan.fastb, *switch_span(P_PAD, H - FAST_Y), SWITCH_WIDTH)
     vertical(cell, plan.release, P_PAD - 0.16, H)
     vertical(cell, plan.releaseb, H - N_PAD - 0.16, H)
 
@@ -497,18 +505,23 @@ def main(path):
             via1(top, x + plan.releaseb, H - 0.25, pad=False)
     origins = dict(sorted(origins.items()))
 
-    # draw the fast lines and the shields along the row, the shields tied to vss at the dummies
+    # draw the fast lines over the stages and the shields along the row, tied to vss at the dummies
     for y in (FAST_Y, H - FAST_Y):
-        box(top, "met3", 0, y - FAST_WIDTH / 2, length, y + FAST_WIDTH / 2)
+        box(top, "met3", pitch, y - FAST_WIDTH / 2, length - pitch, y + FAST_WIDTH / 2)
     for y in SHIELD_Y:
         box(top, "met3", 0, y - TRACK_WIDTH / 2, length, y + TRACK_WIDTH / 2)
         for strap in straps:
             via2(top, strap, y)
 
-    # join the switch gates to the fast lines
+    # Join the switch gates to the fast lines, each through two columns of cuts, the second on
+    # the side away from the other switch wire.
     for number, x in origins.items():
-        via2(top, x + plans[number].fast, FAST_Y, cuts=2)
-        via2(top, x + plans[number].fastb, H - FAST_Y, cuts=2)
+        fast, fastb = x + plans[number].fast, x + plans[number].fastb
+        for side in (0, 0.40):
+            via2(top, fast - side, FAST_Y, cuts=SWITCH_CUTS)
+            via2(top, fastb + side, H - FAST_Y, cuts=SWITCH_CUTS)
+        box(top, "met2", fast - 0.55, FAST_Y - 0.385, fast, FAST_Y + 0.385)
+        box(top, "met2", fastb, H - FAST_Y - 0.385, fastb + 0.55, H - FAST_Y + 0.385)
 
     # route every stage's outputs to the next stage's inputs
     print("routing the ring, leftward on even slots and back on odd slots")
@@ -567,7 +580,7 @@ def main(path):
         y, gate, pad = lines[net]
         vertical(top, x, y - 0.4, LIFT + tops[net] + 0.16, DROP_WIDTH)
         for side in (-0.2, 0.2):
-            via2(top, x + side, y, cuts=2)
+            via2(top, x + side, y, cuts=DROP_CUTS)
 
         # Bound the Elmore delay by R from the driver to the farthest gate contact times C of
         # the whole line, its stage wires and its drop.
@@ -575,9 +588,9 @@ def main(path):
         low, high = switch_span(pad, y)
         drop = wire("met2", LIFT + tops[net] - y, DROP_WIDTH)
         line = wire("met3", far, FAST_WIDTH)
-        reach = wire("met2", max(abs(y - pad), abs(y - (H - pad))), 0.30)
-        resistance = drop[0] + line[0] + reach[0] + VIA2_OHM / 4 + VIA2_OHM / 2
-        capacitance = drop[1] + wire("met3", length, FAST_WIDTH)[1] + 15 * wire("met2", high - low, 0.30)[1]
+        reach = wire("met2", max(abs(y - pad), abs(y - (H - pad))), SWITCH_WIDTH)
+        resistance = drop[0] + line[0] + reach[0] + VIA2_OHM / (2 * DROP_CUTS) + VIA2_OHM / (2 * SWITCH_CUTS)
+        capacitance = drop[1] + wire("met3", length - 2 * pitch, FAST_WIDTH)[1] + 15 * wire("met2", high - low, SWITCH_WIDTH)[1]
         delays.append(resistance * capacitance * 1e-3)
         print(f"{net}: driver to farthest switch {far:.1f} um, R {resistance:.1f} ohm, "
               f"C {capacitance:.0f} fF, RC {delays[-1]:.2f} ps (limit {RC_LIMIT_PS} ps)")

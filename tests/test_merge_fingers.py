@@ -55,10 +55,19 @@ class MergeTest(unittest.TestCase):
         self.assertNotIn("m", lone)
         self.assertEqual(lone["w"], "2")
 
+    def test_scale_suffix(self):
+        print("merge_fingers: a junction written with a scale suffix is read in its own unit")
+        text = self.text.replace("as=60.2 ps=559.4", "as=60.2 ps=1.42394k").replace(
+            "X3 y a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58", "X3 y a vdd vdd sky130_fd_pr__pfet_01v8 ad=290m pd=2.58")
+        found = devices(merge_fingers.merge(text)[0])
+        self.assertAlmostEqual(float(found[("vdd", "a", "y", "vdd", "2")]["as"]), 0.29, places=9)
+
     def test_garbled_fails(self):
         print("merge_fingers: a garbled parameter, a missing width or no transistor at all fails")
         with self.assertRaises(merge_fingers.MergeError):
             merge_fingers.merge(self.text.replace("w=2 l=0.15", "w=two l=0.15"))
+        with self.assertRaises(merge_fingers.MergeError):
+            merge_fingers.merge(self.text.replace("w=2 l=0.15", "w=2x l=0.15"))
         with self.assertRaises(merge_fingers.MergeError):
             merge_fingers.merge(self.text.replace("ps=2.58 w=2 l=0.15", "ps=2.58 l=0.15"))
         with self.assertRaises(merge_fingers.MergeError):
