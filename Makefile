@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion rtl synth cells pins layout extract test signoff logic-corners crossed ladder clean
+.PHONY: all setup conversion rtl synth cells pins layout extract layout-png test signoff logic-corners crossed ladder clean
 
 all: rtl synth cells pins layout extract
 
@@ -40,6 +40,10 @@ layout: $(BUILD)/gds/sro_ring.gds
 $(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/sro_ring.py $@ | tee $(BUILD)/gds/sro_ring.log
+
+# Picture of the ring for the documents, committed
+layout-png: $(BUILD)/gds/sro_ring.gds
+	$(PYTHON_EXE) layout/render.py $< doc/sro_ring_layout.png
 
 # Extracted ring: Magic's netlist through signoff, then its parallel fingers merged, so that
 # every bench simulates as many transistors as the schematic holds

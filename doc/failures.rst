@@ -78,3 +78,19 @@ With the drawn-wire estimates the first edge was 189 ps at ss_cold against a bud
 First edge: the ring stopped slowly after clear
 -----------------------------------------------
 With a 1 um series pull-up in the release NOR, releaseb took up to 1.2 ns to rise after clear, and stage 0 could still pass an edge while it sat between the rails. A Start 2 ns after clear then found a pattern that was still settling, and its first edge was 222 ps at tt. The pull-up devices are now 2 um each, and releaseb rises in 0.48 ns at tt.
+
+Drawn ring at half the schematic's speed
+----------------------------------------
+The stages were sized against 1 to 3.5 fF of wiring a node, but the interleaved row gives every ring node 12 to 14 fF. On the extracted ring f_H fell from 766 to 397 MHz at tt, f_L at ss_cold to 113 MHz, so that some cycles took three reference periods, and the first edge at ss_cold rose from 152 ps with the estimates to 209 ps, over the specification's 200 ps. The stage widths went up about 2.3 times, the fast-line drivers 2.5 times and the enables and release gate with them, and a taller p row keeps the pitch, and so the wiring, from growing in step. The extracted first edge is now 180 ps at ss_cold and f_L 188 MHz there. The schematic with single-finger devices read 13 ps faster at ss_cold than the drawn 1 um fingers, because the kit's threshold shift depends on finger width, so the sizes were chosen on the schematic fingered as drawn with the extracted capacitors.
+
+Ring bench windows fixed in time
+--------------------------------
+The ring bench took four fast periods from 6 ns and three slow ones from 21 ns, with the switch at 18 ns. On the slower extracted ring the fifth fast edge came after the switch, and the bench read a ratio of 1.91 at ss_cold where the ring's own periods gave 2.35. The bench now counts edges: six fast ones from the Start, then it moves the switch, then five slow ones, and it stops there. Its bound allows a ring 30% slower than the slowest drawn ring.
+
+Extracted fingers tripled the transistor count
+----------------------------------------------
+Magic extracts every finger and every tied-off dummy as a device of its own: 757 transistors against 312 in the schematic, and 983 after the resize, which would have more than doubled the cost of every conversion run. The project's own extraction merges parallel fingers of one size into one instance with m and the kit's mult, so that mismatch is drawn for the whole area, keeps each junction total on its own net, and drops devices whose drain, gate and source are one net. It holds 312 transistors and all of Magic's capacitors, and signoff matches it against the schematic. Magic writes a rail's junction totals on one dummy, over 1000 um of perimeter, with a k suffix, so the merge reads SPICE scale suffixes.
+
+Macro bench waited on a clear that had not yet risen
+----------------------------------------------------
+The macro pair's control block waited for clear to fall after done, to find re-arm. At done, clear had not yet risen, so the wait ended at once, the first Start fell one period later, and the bench found no whole idle period for the supply figure. The control block now waits for clear to rise and then to fall.
