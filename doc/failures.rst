@@ -94,3 +94,7 @@ Magic extracts every finger and every tied-off dummy as a device of its own: 757
 Macro bench waited on a clear that had not yet risen
 ----------------------------------------------------
 The macro pair's control block waited for clear to fall after done, to find re-arm. At done, clear had not yet risen, so the wait ended at once, the first Start fell one period later, and the bench found no whole idle period for the supply figure. The control block now waits for clear to rise and then to fall.
+
+Lost output events in the d_cosim view
+--------------------------------------
+One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim posts each output change with its delay and does not support an abandoned time step. When XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts that change again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way in an earlier run at ss_cold. Icarus now answers within 1 ps, and native d_buffer elements, which XSPICE evaluates again after a backup, carry the delays. The same conversion then decoded within 2 ps of its neighbours.
