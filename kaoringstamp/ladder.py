@@ -65,7 +65,11 @@ def ladder(text, stages, ohms):
             raise ValueError(f"{net} reaches the switches of stages {sorted(found)}, every stage is expected")
 
     # resistors outward from the middle, the farthest switch at the full resistance
-    ends = lines.index(next(line for line in reversed(lines) if line.lower().startswith(".ends")))
+    # the ladder closes the ring's own subcircuit, which need not be the last in the file
+    start = next((index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+sro_ring\s", line)), None)
+    if start is None:
+        raise ValueError("the netlist holds no subcircuit sro_ring")
+    ends = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
     segment = {net: resistance / max(middle, slots - 1 - middle) for net, resistance in ohms.items()}
     added = []
     for net, rails in supplies.items():

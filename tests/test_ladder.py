@@ -10,6 +10,9 @@ fast_line_b: driver to farthest switch 20.0 um, R 4.0 ohm, C 30 fF, RC 0.12 ps (
 """
 
 NETLIST = """* ring
+.subckt other a
+Cw9 a 0 1e-15
+.ends
 .subckt sro_ring fast vdd vss
 Xm0 fast_line fast_in_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xm1 vss fast_line xstage0_sna vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
@@ -22,6 +25,9 @@ Cw0 fast_line vss 3e-15
 Cw1 a0 fast_line 0.6e-15
 Cw2 fast_line_b xstage2_spa 0.3e-15
 Cw3 fast_line fast_line_b 1e-15
+.ends
+.subckt after b
+Cw8 b 0 1e-15
 .ends
 """
 
@@ -48,6 +54,10 @@ class LadderTest(unittest.TestCase):
         self.assertIn("Cw1 a0 fast_line_slot2 0.6e-15", text)
         self.assertIn("Cw3 fast_line fast_line_b 1e-15", text)
         self.assertNotIn("Cw0", text)
+        # the ladder stays inside the ring's own subcircuit
+        ring = text.split(".subckt sro_ring")[1].split(".ends")[0]
+        self.assertIn("rladder_fast_line_b_1", ring)
+        self.assertIn("cladder_fast_line_vss_2", ring)
 
     def test_bad_input_fails(self):
         print("ladder: a log without order or resistance, and a stage off the line, fail")
@@ -59,6 +69,8 @@ class LadderTest(unittest.TestCase):
             ladder.read_layout_log(LOG.replace("[1, 2, 0]", "[1, 1, 0]"))
         with self.assertRaises(ValueError):
             ladder.ladder(NETLIST.replace("Xm6 vdd fast_line_b", "Xm6 vdd other"), *ladder.read_layout_log(LOG))
+        with self.assertRaises(ValueError):
+            ladder.ladder(NETLIST.replace("sro_ring", "ring"), *ladder.read_layout_log(LOG))
 
 
 if __name__ == "__main__":
