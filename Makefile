@@ -94,7 +94,8 @@ ladder: all
 	signoff sim signoff/kaoringstamp.toml sweep_ladder --corner tt 2>&1 | tee $(BUILD)/records/sweep_ladder.tt.log
 
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
-# The corners run side by side with make -j3; their ngspice runs share the machine's cores.
+# The corners run one after another, because signoff sim keeps one folder a bench; the mismatch
+# samples stay at typical.
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs
 crossed: $(foreach corner,$(CROSSINGS),$(BUILD)/records/crossed.$(corner).log)
 
@@ -102,7 +103,7 @@ $(BUILD)/records/crossed.%.log: all
 	mkdir -p $(dir $@)
 	rm -f $@.part
 	for bench in ring jitter sweep; do \
-		signoff sim benches/crossed.toml $$bench --corner $* 2>&1 | tee -a $@.part || exit 1; \
+		signoff sim benches/crossed.toml $$bench --corner $* --samples 0 2>&1 | tee -a $@.part || exit 1; \
 	done
 	mv $@.part $@
 
