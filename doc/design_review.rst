@@ -21,7 +21,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - One ``clear`` both re-armed the receiver and released the ring-domain reset. A Start up to 300 ps after re-arm met ring flip-flops in recovery, so N_ro(0) lost an edge and the result was off by about 1.3 ns.
      - serious
      - The ring-domain reset is released one clk_ref period before ``clear`` re-arms the receiver (states HOLD and RELEASE of conv_ctrl).
-     - ``macro`` bench, second Start 100 ps after the receiver re-arms, logic as transistors. The bench aims the Start source there; at the pin it lands about 140 ps after ``armed`` rises, behind the 1 kOhm source and the pin's load.
+     - ``macro`` bench, second Start 100 ps after the receiver re-arms, logic as transistors. The bench aims the Start source there; at the pin it lands about 150 ps after ``armed`` rises, behind the 1 kOhm source and the pin's load. The pair's first Start is now held over re-arm (S1), so re-arm comes when it falls, well after the ring-domain reset is released.
    * - R3
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
@@ -31,12 +31,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
      - The second Start follows re-arm, and the current at 1 MHz is one conversion's charge plus idle charge, both from the same transient.
-     - ``macro`` bench time, printed by the bench and by CI: 2,156 CPU seconds in its three runs at tt, of which the conversion pair took about 1,220 at a 20 ps largest step.
+     - ``macro`` bench time, printed by the bench and by CI. With the drawn ring, which runs slower and longer, the three runs took 2,851 CPU seconds at tt, of which the conversion pair took 1,716 at a 20 ps largest step.
    * - R5
      - signoff runs a command once per corner, so a sweep of 18 simulations in series takes 27 minutes at one corner.
      - serious
-     - Each command bench runs its simulations in parallel worker folders, one ngspice thread each.
-     - Bench times and CI wall time, printed by ``.ci/run``. On 8 cores CI took 2,000 s on one machine and 4,643 s on a machine about half as fast, where each sweep corner took 8,300 to 8,500 CPU seconds: far over the 30 minutes aimed at. Each sweep run costs about five times the plan's 1.5 CPU minutes, and a cycle of two reference periods (see E_i inside the frequency switch, in the failure notes) doubles the conversion that each run simulates. The sweep and rearm runs take a lower priority, so the macro's pair keeps a core. Each command bench's time-out is 1.5 times or more its wall time in CI on the slower machine.
+     - Each command bench runs its simulations in parallel worker folders, one ngspice thread each, at most its own ``--workers`` at once. Every run also holds one of the machine's cores through a lock file shared by all benches, so that the benches that signoff starts side by side never run more ngspice processes than there are cores. One core is kept for the macro's conversion pair, the longest run.
+     - Bench times and CI wall time, printed by ``.ci/run``. On 8 cores CI took 2,000 s on one machine and 4,643 s on a machine about half as fast, where each sweep corner took 8,300 to 8,500 CPU seconds: far over the 30 minutes aimed at. Each sweep run costs about five times the plan's 1.5 CPU minutes, and a cycle of two reference periods (see E_i inside the frequency switch, in the failure notes) doubles the conversion that each run simulates. Each command bench's time-out is 1.5 times or more its wall time in CI on the slower machine. The simulation cost was then cut (D5).
    * - R6
      - A circuit fault caught by the sweep reruns 54 conversions, which takes CI past 30 minutes.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - A Start pulse longer than a conversion (300 ns), or a short one spanning re-arm, is still high when ``clear`` falls. The buffered Start then releases the ring again, the ring-domain reset is already released, and the ring counter counts until Start falls. No conversion follows to reset it, so the next conversion reports N_ro(0) more than 20 edges too high.
      - serious
      - In start_rx, Start reaches start_fast only while the receiver is armed. ``clear`` disarms it, and it re-arms only once ``clear`` is low and Start is low, so a Start that is high at re-arm is ignored until it falls and rises again.
-     - ``rearm`` bench at tt: a Start held 300 ns over re-arm and a 10 ns Start spanning re-arm, each followed by a clean Start at the same phase. Rows rearm_interval (Nutt interval of the clean conversion against the first, within 30 ps) and rearm_idle_edges (no ring edge between re-arm and the clean Start). With the arming taken out of a scratch copy of start_rx, both rows failed: 197 ring edges while idle, and interval errors of -228 ns and -133 ns.
+     - Folded into runs that exist already (D5). The macro pair's first Start is held over re-arm and falls two idle periods later: rows rearm_interval (the pair's Nutt interval, within 30 ps) and rearm_idle_edges (no ring edge from re-arm to the second Start), at tt with the logic as transistors. Sweep phase 2 takes a second Start that rises during the conversion and falls 10 ns after re-arm: row span_idle_edges (no ring edge from re-arm to the end of the run) at every corner. Before the fold, with the arming taken out of a scratch copy of start_rx, the same checks failed with 197 ring edges while idle and interval errors of -228 ns and -133 ns.
    * - S2
      - Calibration measures f_H with Start high and f_L with Start low, while a conversion after a short Start runs on ``run`` alone. If the starting stage were slower with one release than with both, by 2 ps in a fast period, f_H would be off by 1.5e-3 against the 2e-4 allowed, about 15 ps over a reference period, and the error would change with the Start width.
      - serious

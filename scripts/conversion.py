@@ -9,9 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kaoringstamp import calibration, decode, runner, stimulus, waves  # noqa: E402
+from kaoringstamp import calibration, decode, liberty, runner, stimulus, waves  # noqa: E402
 
-BLOCKS = ["start_rx", "sro_ring", "ref_buf", "ring_buf", "div_drv"]
+BLOCKS = ["start_rx", "ref_buf", "ring_buf", "div_drv"]
+RING = stimulus.ROOT / "build/extracted/sro_ring_merged.spice"
 
 
 def main():
@@ -29,14 +30,18 @@ def main():
     header = folder / "header.spice"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     header.write_text(f".lib {kit} tt\n.temp 27\n.param vdd={vdd}\n")
+    # the drawn ring as extracted, the other blocks from their schematics
+    if not RING.is_file():
+        sys.exit(f"conversion: {RING} is missing; run make")
     netlist = folder / "blocks.spice"
-    netlist.write_text("\n".join((stimulus.ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS))
+    netlist.write_text("\n".join([RING.read_text()] + [(stimulus.ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS]))
     init = Path(tempfile.mkdtemp(prefix="kaoringstamp_")) / ".spiceinit"
     init.write_text("set ngbehavior=hsa\nset num_threads=1\n")
     os.environ["SPICE_USERINIT_DIR"] = str(init.parent)
 
     # Two held-ring runs and one conversion
-    common = dict(view="rtl", header=header, netlist=netlist, vdd=vdd)
+    *delays, _ = liberty.cosim_delays(os.environ.get("PDK_ROOT", "/opt/pdk"), "tt", vdd, 27)
+    common = dict(view="rtl", header=header, netlist=netlist, vdd=vdd, delays=tuple(delays))
     rise, grid = stimulus.start_at(args.phase)
     t_end = rise + 450e-9
     decks = calibration.decks(common, vdd)
