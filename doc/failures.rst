@@ -97,4 +97,4 @@ The macro pair's control block waited for clear to fall after done, to find re-a
 
 Lost output events in the d_cosim view
 --------------------------------------
-One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim posts each output change with its delay and does not support an abandoned time step. When XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts that change again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way in an earlier run at ss_cold. Icarus now answers within 1 ps, and native d_buffer elements, which XSPICE evaluates again after a backup, carry the delays. The same conversion then decoded within 2 ps of its neighbours.
+One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim posts each output change with its delay and does not support an abandoned time step. When XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts that change again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way in an earlier run at ss_cold. Icarus now answers within 20 ps, and native d_buffer elements, which XSPICE evaluates again after a backup, carry the rest of each delay. A first try with 1 ps made d_cosim cut nearly every time step short behind Icarus, and one run at ss, 1.62 V and 85 C stopped on "time reversal in Icarus Shim VPI". With 20 ps both failing runs complete, and the tt conversion counts its sixth cycle like its neighbours.

@@ -19,11 +19,12 @@ acosim [d_clk_ref d_ring_clk d_run d_start_level d_rst_n d_test]
 + [e_fast e_clear e_ring_5 e_ring_4 e_ring_3 e_ring_2 e_ring_1 e_ring_0
 + e_ref_2 e_ref_1 e_ref_0 e_valid e_done e_div] cosim_logic
 
-* Clock to output of the flip-flops, as native digital delays
+* Clock to output of the flip-flops, mostly as native digital delays
 * d_cosim cannot post an output again once XSPICE has dropped it while abandoning an
 * analog step, and a pending output with a 364 ps delay was lost in one conversion of
-* sixteen. Icarus therefore answers within 1 ps, and these elements, which XSPICE
-* evaluates again after a backup, carry the delays.
+* sixteen. Icarus therefore answers within 20 ps, and these elements, which XSPICE
+* evaluates again after a backup, carry the rest. With 1 ps d_cosim cut the time step
+* short behind Icarus and stopped one run on a time reversal in its shim.
 aq_fast e_fast d_fast clock_to_output
 aq_clear e_clear d_clear clock_to_output
 aq_ring_5 e_ring_5 d_ring_5 clock_to_output
@@ -61,8 +62,8 @@ xoutputs b_clear b_ring_5 b_ring_4 b_ring_3 b_ring_2 b_ring_1 b_ring_0
 * Before Icarus has evaluated its reset the outputs are unknown; the bridges then drive the
 * reset levels, because a half-supply clear leaves the receiver's latches with no operating point.
 .model cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model cosim_logic d_cosim(simulation="ivlng" sim_args=["conv_ctrl_cosim.vvp"] delay=1p)
-.model clock_to_output d_buffer(rise_delay={logic_delay} fall_delay={logic_delay} input_load=0)
+.model cosim_logic d_cosim(simulation="ivlng" sim_args=["conv_ctrl_cosim.vvp"] delay=20p)
+.model clock_to_output d_buffer(rise_delay={logic_delay-20p} fall_delay={logic_delay-20p} input_load=0)
 .model fast_gates d_buffer(rise_delay={fast_gate_delay} fall_delay={fast_gate_delay} input_load=0)
 .model cosim_out_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=60p t_fall=60p)
 .model cosim_out_inverted_high dac_bridge(out_low={vdd} out_high=0 out_undef=0 t_rise=60p t_fall=60p)
