@@ -1,26 +1,27 @@
 # kaoringstamp build
 PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-# The named kit cell in the RTL is simulated from the kit's own functional model
-KIT_VERILOG := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 LOGIC_INPUTS := clk_ref,ring_clk,run,start_level,rst_n,test
-# fast leaves through its named kit cell, which the d_cosim view instantiates itself
+# fast leaves through its named kit cell, which the digital view instantiates itself
 LOGIC_OUTPUTS := clear,count_ring_5,count_ring_4,count_ring_3,count_ring_2,count_ring_1,count_ring_0,count_ref_2,count_ref_1,count_ref_0,count_valid,done,div
 BUILD := build
 export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion rtl synth cells pins layout extract layout-png test signoff logic-corners crossed ladder clean
+.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder clean
 
-all: rtl synth cells pins layout extract
+all: gates synth cells pins layout extract
 
-# Icarus view of conv_ctrl for d_cosim
-rtl: $(BUILD)/rtl/conv_ctrl_cosim.vvp
+# Digital view of conv_ctrl: generic gates for XSPICE, the named kit cell left outside
+gates: $(BUILD)/spice/conv_ctrl_gates.spice
 
-$(BUILD)/rtl/conv_ctrl_cosim.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
+$(BUILD)/synth/conv_ctrl_gates.json: rtl/conv_ctrl.sv scripts/synth_gates.tcl
 	mkdir -p $(dir $@)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ -s conv_ctrl_cosim $^ $(KIT_VERILOG)
+	yosys -q -l $(BUILD)/synth/conv_ctrl_gates.log -c scripts/synth_gates.tcl -- conv_ctrl $(BUILD)/synth rtl/conv_ctrl.sv
+
+$(BUILD)/spice/conv_ctrl_gates.spice: $(BUILD)/synth/conv_ctrl_gates.json rtl/conv_ctrl.sv kaoringstamp/xspice_logic.py
+	$(PYTHON) -m kaoringstamp.xspice_logic $< --rtl rtl/conv_ctrl.sv --top conv_ctrl --keep sky130_fd_sc_hd__buf_4:A:X --out $@
 
 # Transistor view of conv_ctrl on sky130_fd_sc_hd cells
 synth: $(BUILD)/spice/conv_ctrl.spice
@@ -59,7 +60,7 @@ cells: $(BUILD)/spice/sky130_fd_sc_hd.spice
 $(BUILD)/spice/sky130_fd_sc_hd.spice: $(KIT_HD)/spice/sky130_fd_sc_hd.spice kaoringstamp/kit_cells.py
 	$(PYTHON) -m kaoringstamp.kit_cells $< $@
 
-# Input loads and output stages of the logic, as a few kit transistors for the d_cosim view and benches
+# Input loads and output stages of the logic, as a few kit transistors for the digital view and benches
 pins: $(BUILD)/spice/conv_ctrl_pins.spice
 
 $(BUILD)/spice/conv_ctrl_pins.spice: $(BUILD)/spice/conv_ctrl.spice kaoringstamp/pin_loads.py

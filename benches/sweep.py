@@ -1,4 +1,4 @@
-# 16-phase conversion sweep, logic in d_cosim
+# 16-phase conversion sweep, logic in the digital view
 
 import argparse
 import sys
@@ -64,12 +64,12 @@ def idle_edges(data, vdd, start):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="16-phase conversion sweep with the logic in d_cosim")
+    parser = argparse.ArgumentParser(description="16-phase conversion sweep with the logic in the digital view")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
     parser.add_argument("--ladder", type=Path, help="the layout script's log: split each fast line into an RC ladder")
     args = parser.parse_args(argv)
     started = time.time()
-    corner, vdd, folder, common = stimulus.bench_setting("rtl")
+    corner, vdd, folder, common = stimulus.bench_setting("digital")
     if args.ladder:
         stages, ohms = ladder.read_layout_log(args.ladder.read_text())
         netlist = folder.parent / "cells_ladder.spice"

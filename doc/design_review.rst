@@ -77,3 +77,38 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious
      - The SDC gives each timing corner its own ring clock period: the fastest f_H simulated at that library's process, supply and temperature, less 10%, with the 5% derate.
      - Flow bench, not built yet and listed as pending with this rule.
+   * - D1
+     - The first edge was 173 ps at ss_cold with 1 fF of wire on each ring node, and 189 ps with drawn-wire estimates (3.5 fF a node, 5 fF on release and releaseb, 35 fF on each fast line, 3 fF on start_fast), which left 11 ps for what extraction adds. The ring bench also left out the top level's wire loads on start_fast and run.
+     - serious
+     - On the schematic with the estimates: a low-threshold 10 um pass n-device in start_rx with the p-device cut to 6 um, and a wider low-threshold start_fast input in the release NOR, for 151.8 ps at ss_cold (four recorded attempts, ring bench). The ring bench took the top level's loads. The drawn ring then carried 12 to 14 fF a node, four times the estimate, and its extracted first edge was 209 ps, so the stages, fast drivers, enables and release gate were widened about 2.3 times for the drawn wiring.
+     - ``ring`` bench on the extracted ring: first_edge_ps 102.6, 180.0 and 64.9 ps at tt, ss_cold and ff_hot, and 101.5 to 103.9 ps in the 30 mismatch samples at tt.
+   * - D2
+     - The jitter bench took running times of 110 ns fast and 30 ns slow from one reference period a cycle. Cycles take two periods, and the ring runs slow for about T_ref/2 + T_L of each.
+     - serious
+     - The bench forms the running times from conv_ctrl's cycle timing and the slow frequency of its own ring run at the corner: T_ref/2 + T_L slow in each of ten two-period cycles, the rest of each cycle and one period before R_0 fast. It prints how it got them. The stage is the schematic's, with the extracted wiring of the ring's middle nodes (13.1 to 13.4 fF).
+     - ``jitter`` bench: 122.1 ns fast and 87.9 ns slow, 2.91 ps at tt; 106.2 and 103.8 ns, 3.24 ps at ss_cold; 128.3 and 81.7 ns, 3.91 ps at ff_hot (estimates from .noise).
+   * - D3
+     - fast_line and fast_line_b are single nodes of about 0.13 and 0.3 pF. Drawn as minimum met1 along 15 stages, the far switch would see the edge about 20 ps after the near one, so the switch instant would move with the ring's phase.
+     - serious
+     - The lines run on 1 um met3 from drivers in the middle of the row. The layout script computes each line's R and C from the kit's extraction rules at the maximum corner and fails above 2 ps: 14.1 Ohm, 134 fF and 1.89 ps for fast_line, 12.2 Ohm, 125 fF and 1.53 ps for fast_line_b. ``make ladder`` runs the sweep once with each line split into a ladder of those resistors along the stage order (bench ``sweep_ladder``, no row).
+     - See the ladder record below.
+   * - D4
+     - The corner rows ran conv_ctrl in d_cosim with one 250 ps output delay at every corner, and ``fast`` came from a buf_2 there but from an o21ai_0 in the synthesized netlist.
+     - serious
+     - ``fast`` leaves conv_ctrl through one named kit cell, a sky130_fd_sc_hd__buf_4 (u_fast_driver), kept through synthesis and simulated from the kit's own functional model. The d_cosim view instantiates the same cell as transistors. Its delays come from the kit's Liberty at the corner's process, supply and temperature (nearest library): a dfrtp_1 clock to output for every output (364, 740 and 247 ps at tt, ss_cold and ff_hot), and for ``fast`` the xor2_1 and o21ai_0 that the synthesized netlist places in front of the named cell (243, 452 and 162 ps). A unit test checks that the synthesized netlist holds exactly that path. ``make logic-corners`` runs the macro bench, with the logic as transistors, at ss_cold and ff_hot.
+     - See the transistor-logic record below.
+   * - D5
+     - Each conversion run cost 400 to 480 CPU seconds, and CI took 4,540 s of its 7,200 s limit. 170 of 533 device instances were bench loads and output cells, and about 65 ns of each 290 ns run came before the Start.
+     - serious
+     - Loads and output stages as a few kit transistors (the first step merged the kit cells' fingers with m; the final view takes each input's gate width and each output's stage from the synthesized netlist), 14 ns or less before the Start (the logic leaves reset on four 2.2 ns clock pulses), the re-arm cases folded into the macro pair and one sweep phase, the extracted ring's fingers merged back to the schematic's 312 transistors, and shared cores for all command benches (R5).
+     - One sweep conversion run at tt, the landed deck against the new one on the same circuit, started together on one machine: phase 0 took 234.1 and 146.7 CPU seconds (0.63), phase 8 took 241.9 and 153.3 s (0.63), with the same ten ring and reference counts and decoded times 0.001 and 0.011 ps apart. Phase 5 lies on a code boundary: either change alone moved one ring count between its seventh and eighth cycles, and its decoded time by 1.8 ps.
+   * - D6
+     - The ring bench loaded ring_clk with three inv_4, the d_cosim view with an inv_8 and an inv_4, and the logic itself with 14 flip-flop clock pins. Its 42 ns window held four slow periods only while T_L was under 5.25 ns.
+     - serious
+     - Both views and the ring bench take the logic's input loads from the synthesized netlist (6.3 um n and 9.6 um p of gate on ring_clk), and the dummy buffer drives only its wire, as at the top level. The bench counts edges: six fast ones from the Start, then it switches to slow, then five slow ones, and stops. Its bound, 90 ns, holds a ring 30% slower than the slowest drawn ring.
+     - ``ring`` bench at every corner and in the mismatch samples; the drawn ring at ss_cold (T_L 5.3 ns) gives a ratio of 2.246.
+   * - D7
+     - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
+     - serious
+     - Not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by 1e-5 (beta2) and 6e-5 (beta1). Two effects of the d_cosim view were found and one removed: lost output events (failure notes) and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late. What remains at ss_cold is deterministic (the same with a 5 ps step and with the Start 20 ns later): the error rises by about 12 ps across the phases whose R_0 comes within 10 ns of the Start and is flat across the others. It follows the ring's response to the asynchronous switch to slow at R_0, which the model's phase-step table is to carry.
+     - ``sweep`` at ss_cold, error against phase, in the table below.

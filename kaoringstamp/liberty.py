@@ -145,7 +145,7 @@ FAST_CELL = ("sky130_fd_sc_hd__buf_4", "A")
 CLOCK_SLEW = 0.1
 
 
-def cosim_delays(kit_root, process, vdd, temp):
+def digital_delays(kit_root, process, vdd, temp):
     """Clock-to-output delay of the logic's flip-flops, and the delay of the gates on to fast's cell, in s.
 
     Each cell is taken at a 100 ps input slew, loaded by the input pin of the next cell.

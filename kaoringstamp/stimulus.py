@@ -9,11 +9,11 @@ from . import liberty, waves
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ROOT / "build/spice/sky130_fd_sc_hd.spice"
 VIEWS = {
-    "rtl": ROOT / "spice/conv_ctrl_cosim.spice",
+    "digital": ROOT / "spice/conv_ctrl_digital.spice",
     "cells": ROOT / "build/spice/conv_ctrl.spice",
 }
-VVP = ROOT / "build/rtl/conv_ctrl_cosim.vvp"
 PINS_FILE = ROOT / "build/spice/conv_ctrl_pins.spice"
+GATES_FILE = ROOT / "build/spice/conv_ctrl_gates.spice"
 
 T_REF = 10e-9
 EDGE = 100e-12
@@ -76,19 +76,19 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
 
     pulses: Start pulses as (rise, fall) times of the source ramps' midpoints, in seconds.
     grid: the midpoint of one rising edge of the 100 MHz clock that follows the wake pulses.
-    delays: the d_cosim view's clock-to-output delay and fast's further gate delay, in seconds.
+    delays: the digital view's clock-to-output delay and fast's further gate delay, in seconds.
     The source nodes t_rise<k> and t_fall<k> hold these times in ns, so a control block
     can move a pulse with alter while a run is stopped.
     test: (on, off) times of the TEST pin, or None.
     max_step: the largest time step. At 10 ps the sweep's phases agree within 1.4 ps at typical;
     at 20 ps they spread over about 7 ps. A run with the logic as transistors is then twice as
-    fast, but one with the logic in d_cosim only about a fifth faster, since its steps are then
+    fast, but one with the logic in the digital view only about a fifth faster, since its steps are then
     mostly set by the truncation error.
     """
     if view not in VIEWS:
         raise ValueError(f"unknown view {view!r}; the views are {', '.join(VIEWS)}")
-    if view == "rtl" and delays is None:
-        raise ValueError("the d_cosim view needs its delays from the kit's Liberty")
+    if view == "digital" and delays is None:
+        raise ValueError("the digital view needs its delays from the kit's Liberty")
     if not pulses:
         raise ValueError("a run needs at least one Start pulse")
     lines = [
@@ -98,7 +98,8 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
         f'.include "{KIT_CELLS}"',
         f'.include "{ROOT / "spice/kaoringstamp.spice"}"',
         f'.include "{VIEWS[view]}"',
-        *([f'.include "{PINS_FILE}"', f".param logic_delay={delays[0]:.4g} fast_gate_delay={delays[1]:.4g}"] if view == "rtl" else []),
+        *([f'.include "{PINS_FILE}"', f'.include "{GATES_FILE}"',
+           f".param logic_delay={delays[0]:.4g} fast_gate_delay={delays[1]:.4g}"] if view == "digital" else []),
         "",
         "* Supply through 1 Ohm; the loads on the pins have their own",
         "vsupply supply 0 {vdd}",
@@ -176,26 +177,22 @@ def wrdata(path, nodes, currents=()):
 
 
 def prepare(folder, names):
-    """Worker folders, each with a link to the Icarus view that d_cosim loads by a relative name."""
-    for built in (VVP, PINS_FILE):
+    """Worker folders, once the built views of the logic are there."""
+    for built in (PINS_FILE, GATES_FILE):
         if not built.is_file():
             raise FileNotFoundError(f"{built} is missing; run make")
     for name in names:
-        worker = folder / name
-        worker.mkdir(parents=True, exist_ok=True)
-        link = worker / VVP.name
-        link.unlink(missing_ok=True)
-        link.symlink_to(VVP)
+        (folder / name).mkdir(parents=True, exist_ok=True)
 
 
 def bench_setting(view):
     """Corner, supply, run folder and deck settings that signoff gives a command bench."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     common = dict(view=view, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd)
-    if view == "rtl":
-        *delays, source = liberty.cosim_delays(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"], vdd,
+    if view == "digital":
+        *delays, source = liberty.digital_delays(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"], vdd,
                                                float(os.environ["SIGNOFF_TEMP"]))
-        print(f"d_cosim delays from {source}: clock to output {delays[0] * 1e12:.0f} ps, "
+        print(f"digital view delays from {source}: clock to output {delays[0] * 1e12:.0f} ps, "
               f"gates to fast's cell {delays[1] * 1e12:.0f} ps", flush=True)
         common["delays"] = tuple(delays)
     return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]) / "runs", common

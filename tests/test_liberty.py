@@ -69,7 +69,7 @@ class LibertyTest(unittest.TestCase):
 
 class FastPathTest(unittest.TestCase):
     def test_fast_path_is_synthesized(self):
-        print("liberty: the cells whose delays the d_cosim view takes are those that drive fast in the netlist")
+        print("liberty: the cells whose delays the digital view takes are those that drive fast in the netlist")
         netlist, cells = BUILT / "conv_ctrl.spice", BUILT / "conv_ctrl_cells.spice"
         for path in (netlist, cells):
             self.assertTrue(path.is_file(), f"{path} is missing; run make")

@@ -1,4 +1,4 @@
-* conv_ctrl, Icarus view through d_cosim
+* conv_ctrl, digital view in XSPICE
 
 .subckt conv_ctrl clk_ref ring_clk run start_level rst_n test fast clear
 + count_ring_5 count_ring_4 count_ring_3 count_ring_2 count_ring_1 count_ring_0
@@ -12,19 +12,16 @@ xload_start_level start_level vdd vss conv_ctrl_load_start_level
 xload_rst_n rst_n vdd vss conv_ctrl_load_rst_n
 xload_test test vdd vss conv_ctrl_load_test
 
-* Bridges into Icarus
+* Bridges into the logic, synthesized onto XSPICE's own gates and flip-flops
+* The gates switch within 1 ps. Icarus through d_cosim lost output changes and input edges
+* whenever XSPICE abandoned an analog step, which these native models do not.
 aadc [clk_ref ring_clk run start_level rst_n test]
-+ [d_clk_ref d_ring_clk d_run d_start_level d_rst_n d_test] cosim_in
-acosim [d_clk_ref d_ring_clk d_run d_start_level d_rst_n d_test]
-+ [e_fast e_clear e_ring_5 e_ring_4 e_ring_3 e_ring_2 e_ring_1 e_ring_0
-+ e_ref_2 e_ref_1 e_ref_0 e_valid e_done e_div] cosim_logic
++ [d_clk_ref d_ring_clk d_run d_start_level d_rst_n d_test] bridge_in
+xgates d_clk_ref d_ring_clk d_run d_start_level d_rst_n d_test
++ e_fast e_clear e_ring_5 e_ring_4 e_ring_3 e_ring_2 e_ring_1 e_ring_0
++ e_ref_2 e_ref_1 e_ref_0 e_valid e_done e_div conv_ctrl_gates
 
-* Clock to output of the flip-flops, mostly as native digital delays
-* d_cosim cannot post an output again once XSPICE has dropped it while abandoning an
-* analog step, and a pending output with a 364 ps delay was lost in one conversion of
-* sixteen. Icarus therefore answers within 20 ps, and these elements, which XSPICE
-* evaluates again after a backup, carry the rest. With 1 ps d_cosim cut the time step
-* short behind Icarus and stopped one run on a time reversal in its shim.
+* Clock to output of the flip-flops
 aq_fast e_fast d_fast clock_to_output
 aq_clear e_clear d_clear clock_to_output
 aq_ring_5 e_ring_5 d_ring_5 clock_to_output
@@ -42,15 +39,15 @@ aq_div e_div d_div clock_to_output
 
 * fast, through the gates in front of its named kit cell, and that cell
 afast_gates d_fast d_fast_late fast_gates
-adac_fast [d_fast_late] [a_fast] cosim_out_high
+adac_fast [d_fast_late] [a_fast] bridge_out_high
 xfast_driver a_fast vss vss vdd vdd fast sky130_fd_sc_hd__buf_4
 
 * Other outputs, each the output stage of the cell that drives it, driven inverted
-adac_clear [d_clear] [b_clear] cosim_out_inverted_high
+adac_clear [d_clear] [b_clear] bridge_out_inverted_high
 adac_rest [d_ring_5 d_ring_4 d_ring_3 d_ring_2 d_ring_1 d_ring_0
 + d_ref_2 d_ref_1 d_ref_0 d_valid d_done d_div]
 + [b_ring_5 b_ring_4 b_ring_3 b_ring_2 b_ring_1 b_ring_0
-+ b_ref_2 b_ref_1 b_ref_0 b_valid b_done b_div] cosim_out_inverted_low
++ b_ref_2 b_ref_1 b_ref_0 b_valid b_done b_div] bridge_out_inverted_low
 xoutputs b_clear b_ring_5 b_ring_4 b_ring_3 b_ring_2 b_ring_1 b_ring_0
 + b_ref_2 b_ref_1 b_ref_0 b_valid b_done b_div
 + clear count_ring_5 count_ring_4 count_ring_3 count_ring_2 count_ring_1 count_ring_0
@@ -59,13 +56,12 @@ xoutputs b_clear b_ring_5 b_ring_4 b_ring_3 b_ring_2 b_ring_1 b_ring_0
 * Thresholds at half supply. Every output moves logic_delay after the clock edge that
 * caused it, a flip-flop's clock to output from the kit's Liberty at the corner, and fast
 * a further fast_gate_delay, the gates between its flip-flops and its kit cell.
-* Before Icarus has evaluated its reset the outputs are unknown; the bridges then drive the
+* Before the logic has evaluated its reset the outputs are unknown; the bridges then drive the
 * reset levels, because a half-supply clear leaves the receiver's latches with no operating point.
-.model cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model cosim_logic d_cosim(simulation="ivlng" sim_args=["conv_ctrl_cosim.vvp"] delay=20p)
-.model clock_to_output d_buffer(rise_delay={logic_delay-20p} fall_delay={logic_delay-20p} input_load=0)
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model clock_to_output d_buffer(rise_delay={logic_delay} fall_delay={logic_delay} input_load=0)
 .model fast_gates d_buffer(rise_delay={fast_gate_delay} fall_delay={fast_gate_delay} input_load=0)
-.model cosim_out_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=60p t_fall=60p)
-.model cosim_out_inverted_high dac_bridge(out_low={vdd} out_high=0 out_undef=0 t_rise=60p t_fall=60p)
-.model cosim_out_inverted_low dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=60p t_fall=60p)
+.model bridge_out_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=60p t_fall=60p)
+.model bridge_out_inverted_high dac_bridge(out_low={vdd} out_high=0 out_undef=0 t_rise=60p t_fall=60p)
+.model bridge_out_inverted_low dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} t_rise=60p t_fall=60p)
 .ends

@@ -33,11 +33,15 @@ With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H, the Star
     dt_start = sum over i = 0..8 of beta1^i * (beta2 * N_ro(i) - beta1 * N_ref(i))
              + beta1^9 * (beta2 * N_ro(9) - beta1 * r)
 
-where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 0.6 ps. The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
+where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 0.8 ps at tt. The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
 
-Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags. All these delays are fixed and move only the offset.
+Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags, and it leaves the logic through one named kit cell, a sky130_fd_sc_hd__buf_4 (`u_fast_driver`), which drives the ring's fast-line drivers. All these delays are fixed and move only the offset.
 
 For calibration, TEST puts the macro in test mode. A Start edge then starts the ring, the level of the Start pin holds it fast (high) or slow (low), and the ring divided by 16 appears on `div_out`. The tester measures both divided frequencies and forms beta1 and beta2.
+
+The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 180.3 x 19.3 um, 3,470 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`).
+
+![sro_ring layout](doc/sro_ring_layout.png)
 
 ## Pins
 
@@ -81,24 +85,29 @@ The sweep's phases take a 1 ns and a 300 ns Start in turn; the two groups' mean 
 
 ## Quick start
 
-The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`. Two commands set up, build and run:
+The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys with read_slang, KLayout's Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`, which also extracts the drawn ring. Two commands set up, build and run:
 
-    make conversion    # builds both logic views and simulates one conversion at typical, printing the decoded time
-    make test          # unit tests of the decoding, measurements, converter and runner
+    make conversion    # builds the logic views, draws and extracts the ring, and simulates one conversion at typical
+    make test          # unit tests of the decoding, measurements, converters, extraction merge and runner
 
-`make signoff` runs `signoff run signoff/kaoringstamp.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the pending list and each bench's time. It takes far longer than the 30 minutes that it aims at, and its time follows the machine: 2,000 s on one machine with 8 cores, and 4,643 s on another, about half as fast, where the three sweep corners took 8,300 to 8,500 CPU seconds each (18 runs of 400 to 480 s). Almost all of that time is the kit's transistor models in the sweep's 54 conversions. The longest single run is the macro's conversion pair, 20 to 40 CPU minutes.
+`make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
+
+Longer runs are make targets outside CI, and their results are recorded below: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`) and `make layout-png` (the layout picture).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the d_cosim view of conv_ctrl |
+| layout/ | the ring's klayout.db script, its picture script, and the configuration that extracts it for the build |
 | rtl/ | conv_ctrl in SystemVerilog, and its wrapper for d_cosim |
-| benches/ | the ring deck, and the sweep, macro, jitter and rearm command benches |
-| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, the parallel runner, and the Yosys-to-SPICE converter |
+| benches/ | the ring and ring_core decks, the sweep, macro and jitter command benches, and the crossed corners |
+| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, and the Yosys-to-SPICE converter |
 | scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | unit tests, with their own inputs in tests/cases |
+| signoff/ | both configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, crossed corners, and the layout picture |
+| tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
 
-conv_ctrl is simulated in two views built by `make` from the same source. The sweep and rearm benches run the RTL in Icarus through ngspice's d_cosim, with explicit bridge delays and kit-cell loads and drivers at every crossing. The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
+conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the RTL in Icarus through ngspice's d_cosim. Its input loads and output stages are a few kit transistors sized from the synthesized netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
+
+Every bench simulates the drawn ring as extracted. Magic's extraction, run through `signoff extract`, holds every finger and tied-off dummy as a device of its own (983 transistors), so `kaoringstamp/merge_fingers.py` merges parallel fingers into one instance with m and drops the dummies, back to the schematic's 312 transistors with all of Magic's capacitors. Both configurations sign off on that netlist (`extracted`), which signoff matches against the schematic.
