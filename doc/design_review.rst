@@ -95,7 +95,7 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D4
      - The corner rows ran conv_ctrl in d_cosim with one 250 ps output delay at every corner, and ``fast`` came from a buf_2 there but from an o21ai_0 in the synthesized netlist.
      - serious
-     - ``fast`` leaves conv_ctrl through one named kit cell, a sky130_fd_sc_hd__buf_4 (u_fast_driver), kept through synthesis and simulated from the kit's own functional model. The d_cosim view instantiates the same cell as transistors. Its delays come from the kit's Liberty at the corner's process, supply and temperature (nearest library): a dfrtp_1 clock to output for every output (364, 740 and 247 ps at tt, ss_cold and ff_hot), and for ``fast`` the xor2_1 and o21ai_0 that the synthesized netlist places in front of the named cell (243, 452 and 162 ps). A unit test checks that the synthesized netlist holds exactly that path. ``make logic-corners`` runs the macro bench, with the logic as transistors, at ss_cold and ff_hot.
+     - ``fast`` leaves conv_ctrl through one named kit cell, a sky130_fd_sc_hd__buf_4 (u_fast_driver), kept through synthesis, where the kit's Liberty supplies it as a black box. The digital view instantiates the same cell as transistors. Its delays come from the kit's Liberty at the corner's process, supply and temperature (nearest library): a dfrtp_1 clock to output for every output (364, 740 and 247 ps at tt, ss_cold and ff_hot), and for ``fast`` the xor2_1 and o21ai_0 that the synthesized netlist places in front of the named cell (243, 452 and 162 ps). A unit test checks that the synthesized netlist holds exactly that path. ``make logic-corners`` runs the macro bench, with the logic as transistors, at ss_cold and ff_hot.
      - See the transistor-logic record below.
    * - D5
      - Each conversion run cost 400 to 480 CPU seconds, and CI took 4,540 s of its 7,200 s limit. 170 of 533 device instances were bench loads and output cells, and about 65 ns of each 290 ns run came before the Start.
@@ -110,5 +110,5 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D7
      - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
      - serious
-     - Not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by 1e-5 (beta2) and 6e-5 (beta1). Two effects of the d_cosim view were found and one removed: lost output events (failure notes) and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late. What remains at ss_cold is deterministic (the same with a 5 ps step and with the Start 20 ns later): the error rises by about 12 ps across the phases whose R_0 comes within 10 ns of the Start and is flat across the others. It follows the ring's response to the asynchronous switch to slow at R_0, which the model's phase-step table is to carry.
+     - Not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by 1e-5 (beta2) and 6e-5 (beta1). Two effects of the view that then ran the RTL in Icarus through d_cosim were found: lost events, removed with a digital view on XSPICE's own models (failure notes), and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late, which remains. What remains at ss_cold is deterministic (the same with a 5 ps step and with the Start 20 ns later): the error rises by about 12 ps across the phases whose R_0 comes within 10 ns of the Start and is flat across the others. It follows the ring's response to the asynchronous switch to slow at R_0, which the model's phase-step table is to carry.
      - ``sweep`` at ss_cold, error against phase, in the table below.

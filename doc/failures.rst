@@ -95,6 +95,6 @@ Macro bench waited on a clear that had not yet risen
 ----------------------------------------------------
 The macro pair's control block waited for clear to fall after done, to find re-arm. At done, clear had not yet risen, so the wait ended at once, the first Start fell one period later, and the bench found no whole idle period for the supply figure. The control block now waits for clear to rise and then to fall.
 
-Lost output events in the d_cosim view
---------------------------------------
-One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim posts each output change with its delay and does not support an abandoned time step. When XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts that change again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way in an earlier run at ss_cold. Icarus now answers within 20 ps, and native d_buffer elements, which XSPICE evaluates again after a backup, carry the rest of each delay. A first try with 1 ps made d_cosim cut nearly every time step short behind Icarus, and one run at ss, 1.62 V and 85 C stopped on "time reversal in Icarus Shim VPI". With 20 ps both failing runs complete, and the tt conversion counts its sixth cycle like its neighbours.
+Lost events in the d_cosim view
+-------------------------------
+One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim, which ran the RTL in Icarus, does not support an abandoned time step: when XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts them again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way at ss_cold. A d_cosim delay of 20 ps with native delay elements behind it still lost three events in sixteen conversions with the fast-line ladder, and 1 ps stopped a run on "time reversal in Icarus Shim VPI". The digital view now simulates the RTL synthesized by Yosys onto generic gates and flip-flops as XSPICE's own digital models, which XSPICE evaluates again after a backup. Replayed with the recorded inputs, it switches fast within 6 ps of the Icarus view.

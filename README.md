@@ -85,7 +85,7 @@ The sweep's phases take a 1 ns and a 300 ns Start in turn; the two groups' mean 
 
 ## Quick start
 
-The project needs the machine's tools: ngspice 45 with d_cosim and Icarus, Yosys with read_slang, KLayout's Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`, which also extracts the drawn ring. Two commands set up, build and run:
+The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_slang, KLayout's Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`, which also extracts the drawn ring. Two commands set up, build and run:
 
     make conversion    # builds the logic views, draws and extracts the ring, and simulates one conversion at typical
     make test          # unit tests of the decoding, measurements, converters, extraction merge and runner
@@ -98,9 +98,9 @@ Longer runs are make targets outside CI, and their results are recorded below: `
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the d_cosim view of conv_ctrl |
+| spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the digital view of conv_ctrl |
 | layout/ | the ring's klayout.db script, its picture script, and the configuration that extracts it for the build |
-| rtl/ | conv_ctrl in SystemVerilog, and its wrapper for d_cosim |
+| rtl/ | conv_ctrl in SystemVerilog |
 | benches/ | the ring and ring_core decks, the sweep, macro and jitter command benches, and the crossed corners |
 | kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, and the Yosys-to-SPICE converter |
 | scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
@@ -108,6 +108,6 @@ Longer runs are make targets outside CI, and their results are recorded below: `
 | doc/ | design review, design failures, crossed corners, and the layout picture |
 | tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
 
-conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the RTL in Icarus through ngspice's d_cosim. Its input loads and output stages are a few kit transistors sized from the synthesized netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
+conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the digital view: the RTL synthesized by Yosys onto generic gates and flip-flops (`scripts/synth_gates.tcl`), simulated by XSPICE's own digital models (`kaoringstamp/xspice_logic.py`). Its input loads and output stages are a few kit transistors sized from the kit-cell netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its output delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
 
 Every bench simulates the drawn ring as extracted. Magic's extraction, run through `signoff extract`, holds every finger and tied-off dummy as a device of its own (983 transistors), so `kaoringstamp/merge_fingers.py` merges parallel fingers into one instance with m and drops the dummies, back to the schematic's 312 transistors with all of Magic's capacitors. Both configurations sign off on that netlist (`extracted`), which signoff matches against the schematic.
