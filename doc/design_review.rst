@@ -31,7 +31,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
      - The second Start follows re-arm, and the current at 1 MHz is one conversion's charge plus idle charge, both from the same transient.
-     - ``macro`` bench time, printed by the bench and by CI. With the drawn ring, which runs slower and longer, the three runs took 2,851 CPU seconds at tt, of which the conversion pair took 1,716 at a 20 ps largest step.
+     - ``macro`` bench time, printed by the bench and by CI. With the drawn ring the three runs took 2,669 CPU seconds at tt in CI, of which the conversion pair took about 1,700 at a 20 ps largest step.
    * - R5
      - signoff runs a command once per corner, so a sweep of 18 simulations in series takes 27 minutes at one corner.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - A circuit fault caught by the sweep reruns 54 conversions, which takes CI past 30 minutes.
      - serious
      - Circuit faults are aimed at the ring bench. A ring with no edge in its window prints the window's length as first_edge_ps, so a fault fails a row instead of voiding the run.
-     - ``ring`` bench deck (no-edge figure). The planted faults are not built yet and are listed as pending.
+     - ``ring`` bench deck (no-edge figure). The planted faults are aimed at the ring bench and the layout: the fast branch at half width fails the ratio row, the starting stage released by run alone fails the first-edge row with no edge in its window, and a switch gate left off its fast line fails LVS of sro_ring. Each reruns only its row, in seconds.
    * - R7
      - The last residue leaves up to 1.2 ps at a ratio of 2.3 and 3.8 ps at 2.05.
      - minor
@@ -101,7 +101,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Each conversion run cost 400 to 480 CPU seconds, and CI took 4,540 s of its 7,200 s limit. 170 of 533 device instances were bench loads and output cells, and about 65 ns of each 290 ns run came before the Start.
      - serious
      - Loads and output stages as a few kit transistors (the first step merged the kit cells' fingers with m; the final view takes each input's gate width and each output's stage from the synthesized netlist), 14 ns or less before the Start (the logic leaves reset on four 2.2 ns clock pulses), the re-arm cases folded into the macro pair and one sweep phase, the extracted ring's fingers merged back to the schematic's 312 transistors, and shared cores for all command benches (R5).
-     - One sweep conversion run at tt, the landed deck against the new one on the same circuit, started together on one machine: phase 0 took 234.1 and 146.7 CPU seconds (0.63), phase 8 took 241.9 and 153.3 s (0.63), with the same ten ring and reference counts and decoded times 0.001 and 0.011 ps apart. Phase 5 lies on a code boundary: either change alone moved one ring count between its seventh and eighth cycles, and its decoded time by 1.8 ps.
+     - One sweep conversion run at tt, the landed deck against the new one on the same circuit, started together on one machine: phase 0 took 234.1 and 146.7 CPU seconds (0.63), phase 8 took 241.9 and 153.3 s (0.63), with the same ten ring and reference counts and decoded times 0.001 and 0.011 ps apart. Phase 5 lies on a code boundary: either change alone moved one ring count between its seventh and eighth cycles, and its decoded time by 1.8 ps. With the drawn ring, which is larger and slower, and the fault and analog checks added, CI took 1,940 s on an 8-core machine of the kind on which the landed deck took about 2,000 s: the command benches used 11,925 ngspice CPU seconds, the whole kaoringstamp sign-off 12,819, and the macro's conversion pair, the longest run, set the wall time.
    * - D6
      - The ring bench loaded ring_clk with three inv_4, the d_cosim view with an inv_8 and an inv_4, and the logic itself with 14 flip-flop clock pins. Its 42 ns window held four slow periods only while T_L was under 5.25 ns.
      - serious
@@ -110,5 +110,72 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D7
      - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
      - serious
-     - Not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by 1e-5 (beta2) and 6e-5 (beta1). Two effects of the view that then ran the RTL in Icarus through d_cosim were found: lost events, removed with a digital view on XSPICE's own models (failure notes), and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late, which remains. What remains at ss_cold is deterministic (the same with a 5 ps step and with the Start 20 ns later): the error rises by about 12 ps across the phases whose R_0 comes within 10 ns of the Start and is flat across the others. It follows the ring's response to the asynchronous switch to slow at R_0, which the model's phase-step table is to carry.
+     - Investigated, and not removed. It is not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Two effects of the view that then ran the RTL in Icarus through d_cosim were found: lost events, removed with a digital view on XSPICE's own models (failure notes), and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late, which remains. What is left at ss_cold is deterministic: it stays the same with a 5 ps largest step and with the Start and clock moved 20 ns later. The error rises by about 11 ps across the phases whose R_0 comes 9.8 to 5.4 ns after the Start and is flat, about 5 ps lower, across the phases whose R_0 comes 14.8 to 10.4 ns after it. No cause was shown. The rows hold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model's comparison is to show whether its phase-step table carries the pattern.
      - ``sweep`` at ss_cold, error against phase, in the table below.
+
+Records
+-------
+
+These runs cover D3, D4 and D7. They were made outside CI on the extracted ring, with the make targets named, on an 8-core machine.
+
+The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
+
+Error against Start phase at ss_cold (D7), in ps with the mean removed. Before: the first cut's schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). After: the drawn ring, extracted, with the digital view (CI). Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - rms
+   * - Before
+     - 4.38
+     - -0.19
+     - -0.09
+     - 6.70
+     - 0.04
+     - 1.64
+     - 1.43
+     - 0.24
+     - -3.39
+     - -1.51
+     - -3.31
+     - -2.39
+     - -1.26
+     - -0.90
+     - 0.49
+     - -1.90
+     - 2.57
+   * - After
+     - -3.32
+     - -0.79
+     - 3.21
+     - 5.34
+     - 2.87
+     - 5.90
+     - 7.37
+     - 7.45
+     - -3.68
+     - -1.30
+     - -3.70
+     - -5.22
+     - -4.21
+     - -5.04
+     - -2.46
+     - -2.35
+     - 4.43

@@ -62,26 +62,36 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-Figures from `signoff run signoff/kaoringstamp.toml` in CI on a clean clone (wall time 4,643 s), per bench and corner. Every analog block is simulated from its schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The sweep and rearm benches run the logic as RTL in d_cosim, and the macro bench runs it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
+Figures from `.ci/run` on a clean clone with an empty HOME, on a machine with 8 cores (CI wall time 1,940 s, of which `signoff run signoff/kaoringstamp.toml` took 1,868 s and 12,819 CPU seconds, and `signoff run signoff/sro_ring.toml` 18 s). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 0.82 ps | 1.55 ps | 0.81 ps | sweep, schematic and RTL |
-| Error over 16 Start phases, peak | 30 ps | 2.30 ps | 3.24 ps | 1.70 ps | sweep, schematic and RTL |
-| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | sweep, schematic and RTL |
-| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215 ns | 215 ns | 215 ns | sweep, schematic and RTL |
-| Ratio f_H / f_L | 2.05 to 2.6 | 2.337 | 2.262 | 2.454 | ring, schematic |
-| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.307 to 2.368 | | | ring, schematic |
-| First ring edge after Start | 200 ps | 109 ps | 173 ps | 75 ps | ring, schematic |
-| Interval of two conversions, error (main function) | +-30 ps at tt | -2.45 ps | | | macro, schematic and transistor logic |
-| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.217 mA | | | macro, schematic and transistor logic |
-| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 3.45 ps | 3.86 ps | 4.31 ps | jitter, schematic |
+| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 1.93 ps | 4.43 ps | 0.85 ps | sweep, extracted ring, digital logic |
+| Error over 16 Start phases, peak | 30 ps | 5.62 ps | 7.44 ps | 1.65 ps | sweep, extracted ring, digital logic |
+| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | sweep, extracted ring, digital logic |
+| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215.3 ns | 215.7 ns | 215.1 ns | sweep, extracted ring, digital logic |
+| Ratio f_H / f_L | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | ring, extracted |
+| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.323 to 2.343 | | | ring, extracted |
+| Ratio, the ring alone (ring_core) | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | ring_core, extracted |
+| First ring edge after Start | 200 ps | 102.6 ps | 180.0 ps | 64.9 ps | ring, extracted |
+| Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
+| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | macro, extracted ring, transistor logic |
+| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | jitter, schematic stage with extracted wiring |
 | Model against transistors | 3 ps at tt | not built | | | model |
 | Logic bench, reset test, flow slack and routing | see limits | not built | | | logic, flow |
 
-The project adds two rows of its own for a Start that is still high at re-arm: a Start held 300 ns and one spanning re-arm are ignored, the clean conversion after each decodes within 2.84 ps of the first (0.64 and 2.84 ps, at a 20 ps largest step), and no ring edge appears while the macro is idle (rearm bench, tt, schematic and RTL).
+At tt the ring runs at f_H 622 MHz and f_L 267 MHz (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns), and one stage's switch gates left off fast_line fail LVS.
 
-The sweep's phases take a 1 ns and a 300 ns Start in turn; the two groups' mean errors differ by 0.15, 0.39 and 0.53 ps at tt, ss_cold and ff_hot, so the ring's speed does not follow the Start level. At tt the ring runs at f_H 766 MHz and f_L 328 MHz (sweep calibration), and its first edge misses the plan's budget of 80 ps by 29 ps while meeting the specification's 200 ps at every corner. The macro bench uses a 20 ps largest time step, at which the sweep's phases spread over about 7 ps against 1.4 ps at 10 ps, so its interval error carries a few ps of numerical noise. The supply current is 177 pC for one conversion and its re-arm (23 reference periods) plus 520 fC per idle reference period. Open items stand in `signoff/pending`.
+The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm: its Nutt interval (rearm_interval, -2.60 ps) and the ring edges from re-arm to the second Start (rearm_idle_edges, 0) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm: no ring edge follows re-arm at any corner (span_idle_edges, 0).
+
+Records outside CI, on the same machine, with the circuit and benches of this revision:
+
+| Record | Figures | Run |
+|---|---|---|
+| Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring |
+| Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring |
+
+Open items stand in `signoff/pending`.
 
 ## Quick start
 
