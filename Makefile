@@ -96,15 +96,17 @@ ladder: all
 
 # Each block's shortest bench at the crossings of the specification's ranges, once, outside CI.
 # The corners run one after another, because signoff sim keeps one folder a bench; the mismatch
-# samples stay at typical.
+# samples stay at typical. signoff sim ends with a failing status where a row is not met or has
+# no bench yet, so the record goes on and keeps each status.
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs
 crossed: $(foreach corner,$(CROSSINGS),$(BUILD)/records/crossed.$(corner).log)
 
 $(BUILD)/records/crossed.%.log: all
 	mkdir -p $(dir $@)
 	rm -f $@.part
-	for bench in ring jitter sweep; do \
-		signoff sim benches/crossed.toml $$bench --corner $* --samples 0 2>&1 | tee -a $@.part || exit 1; \
+	set +e; for bench in ring jitter sweep; do \
+		signoff sim benches/crossed.toml $$bench --corner $* --samples 0 2>&1 | tee -a $@.part; \
+		echo "signoff sim of $$bench at $* ended with status $${PIPESTATUS[0]}" | tee -a $@.part; \
 	done
 	mv $@.part $@
 

@@ -91,12 +91,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - fast_line and fast_line_b are single nodes of about 0.13 and 0.3 pF. Drawn as minimum met1 along 15 stages, the far switch would see the edge about 20 ps after the near one, so the switch instant would move with the ring's phase.
      - serious
      - The lines run on 1 um met3 from drivers in the middle of the row. The layout script computes each line's R and C from the kit's extraction rules at the maximum corner and fails above 2 ps: 14.1 Ohm, 134 fF and 1.89 ps for fast_line, 12.2 Ohm, 125 fF and 1.53 ps for fast_line_b. ``make ladder`` runs the sweep once with each line split into a ladder of those resistors along the stage order (bench ``sweep_ladder``, no row).
-     - See the ladder record below.
+     - ``make ladder`` at tt: 1.61 ps rms and 4.81 ps peak with the ladders, against 1.93 and 5.62 ps with each line as one node in CI, so the lines' RC adds nothing that the sweep can see.
    * - D4
      - The corner rows ran conv_ctrl in d_cosim with one 250 ps output delay at every corner, and ``fast`` came from a buf_2 there but from an o21ai_0 in the synthesized netlist.
      - serious
      - ``fast`` leaves conv_ctrl through one named kit cell, a sky130_fd_sc_hd__buf_4 (u_fast_driver), kept through synthesis, where the kit's Liberty supplies it as a black box. The digital view instantiates the same cell as transistors. Its delays come from the kit's Liberty at the corner's process, supply and temperature (nearest library): a dfrtp_1 clock to output for every output (364, 740 and 247 ps at tt, ss_cold and ff_hot), and for ``fast`` the xor2_1 and o21ai_0 that the synthesized netlist places in front of the named cell (243, 452 and 162 ps). A unit test checks that the synthesized netlist holds exactly that path. ``make logic-corners`` runs the macro bench, with the logic as transistors, at ss_cold and ff_hot.
-     - See the transistor-logic record below.
+     - ``make logic-corners``: Nutt interval error -2.46 ps at ss_cold and -3.26 ps at ff_hot, with the logic as transistors (records below).
    * - D5
      - Each conversion run cost 400 to 480 CPU seconds, and CI took 4,540 s of its 7,200 s limit. 170 of 533 device instances were bench loads and output cells, and about 65 ns of each 290 ns run came before the Start.
      - serious
@@ -117,6 +117,8 @@ Records
 -------
 
 These runs cover D3, D4 and D7. They were made outside CI on the extracted ring, with the make targets named, on an 8-core machine.
+
+The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 1.61 ps rms and 4.81 ps peak at tt, 16 conversions, against 1.93 and 5.62 ps in CI with each line as one node.
 
 The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
 

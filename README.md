@@ -1,6 +1,6 @@
 # kaoringstamp
 
-kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge of the discriminator to an edge of the 100 MHz reference clock, to about a picosecond after calibration. Two such interpolators and the chip's 16-bit main counter form a Nutt converter, in which the channels' common offset cancels.
+kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge of the discriminator to an edge of the 100 MHz reference clock, to a few picoseconds after calibration. Two such interpolators and the chip's 16-bit main counter form a Nutt converter, in which the channels' common offset cancels.
 
 The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is near 2.35. A switch in series with a parallel branch of each inverter sets the frequency.
 
@@ -90,6 +90,8 @@ Records outside CI, on the same machine, with the circuit and benches of this re
 |---|---|---|
 | Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring |
 | Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring |
+| Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 1.61 ps rms, 4.81 ps peak, 16 conversions | `make ladder`, extracted ring, digital logic |
+| Crossings of the supply and temperature ranges, and sf and fs | see `doc/crossed_corners.rst` | `make crossed`, extracted ring |
 
 Open items stand in `signoff/pending`.
 
