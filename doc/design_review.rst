@@ -110,17 +110,38 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D7
      - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
      - serious
-     - Investigated, and not removed. It is not a calibration gain error on the drawn ring: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Two effects of the view that then ran the RTL in Icarus through d_cosim were found: lost events, removed with a digital view on XSPICE's own models (failure notes), and the bridge's reading of ring_clk at the simulator's time points, up to one 10 ps step late, which remains. What is left at ss_cold is deterministic: it stays the same with a 5 ps largest step and with the Start and clock moved 20 ns later. The error rises by about 11 ps across the phases whose R_0 comes 9.8 to 5.4 ns after the Start and is flat, about 5 ps lower, across the phases whose R_0 comes 14.8 to 10.4 ns after it. No cause was shown. The rows hold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model's comparison is to show whether its phase-step table carries the pattern.
-     - ``sweep`` at ss_cold, error against phase, in the table below.
+     - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Five changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only the two fast lines driven by ideal complementary sources that follow ``fast`` gave less, 13 ps. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' timing and edges are not what sets the step's variation, and what the ideal sources remove (their zero impedance against the stages' coupling into the lines, or the missing driver devices) was not pinned down. No change to the ring was made. The rows hold at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model is to carry the step as a function of the switch phase (kaoringstamp architecture, Benches and rows).
+     - ``sweep`` at ss_cold, error against phase, and the switch-step runs, in the records below.
 
 Records
 -------
 
-These runs cover D3, D4 and D7. They were made outside CI on the extracted ring, with the make targets named, on an 8-core machine.
+These runs cover D3, D4 and D7. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7, which were made by hand as described below.
 
 The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 1.61 ps rms and 4.81 ps peak at tt, 16 conversions, against 1.93 and 5.62 ps in CI with each line as one node.
 
 The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
+
+The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in the CI run above at ss_cold, run by hand with ngspice 45 and not kept in the project: the sweep's conversion decks of phases 0, 7, 12 and 15 with the ring clock, ``fast``, the fast lines and the supply also saved, and the ring bench's deck with its switch set to a fixed time (20 ns plus 26.4 ps steps) and the run extended to 45 ns. The five changes tried used that ring bench deck with the schematic ring in place of the extracted one, 13.5 fF on each ring node and 35 fF on each fast line. For each fast-to-slow switch, the step is the time of the settled edges (a line through the last slow edges, or the first fast edges after the switch back) less the time an instant change of frequency would give from the ring phase at the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - 0
+     - 7
+     - 12
+     - 15
+   * - Round-trip delays weighted by beta1^i and summed, less phase 0 (ps)
+     - 0
+     - 9.78
+     - -1.89
+     - 1.09
+   * - Decoded error less phase 0 (ps)
+     - 0
+     - 10.77
+     - -0.89
+     - 0.97
 
 Error against Start phase at ss_cold (D7), in ps with the mean removed. Before: the first cut's schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). After: the drawn ring, extracted, with the digital view (CI). Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
 

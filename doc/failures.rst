@@ -98,3 +98,7 @@ The macro pair's control block waited for clear to fall after done, to find re-a
 Lost events in the d_cosim view
 -------------------------------
 One sweep conversion at tt decoded 36 ps from the others, which failed the peak row. Its sixth cycle counted 5 ring edges against 8 to 10: a rise of fast and the fall after it never reached the analog side, although the logic, replayed alone with the same inputs, produced both. d_cosim, which ran the RTL in Icarus, does not support an abandoned time step: when XSPICE abandons an analog step it drops the events still pending, and the co-simulator, which has already moved on, never posts them again. With Liberty's delays in d_cosim (364 ps at tt, 740 ps at ss_cold) the window for this was wide, and a count_valid pulse was lost the same way at ss_cold. A d_cosim delay of 20 ps with native delay elements behind it still lost three events in sixteen conversions with the fast-line ladder, and 1 ps stopped a run on "time reversal in Icarus Shim VPI". The digital view now simulates the RTL synthesized by Yosys onto generic gates and flip-flops as XSPICE's own digital models, which XSPICE evaluates again after a backup. Replayed with the recorded inputs, it switches fast within 6 ps of the Icarus view.
+
+Error at ss_cold follows the switch phase
+-----------------------------------------
+At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (4.4 ps rms), where tt and ff_hot showed 1.9 and 0.9 ps rms. The ring's step in phase at each switch from fast to slow depends on where the switch lands within a pair of stage transits: each fast, slow and fast round trip adds 43.8 to 53.1 ps to the ring edges, on one smooth curve of the switch phase, and calibration, which holds the ring in one mode, sees none of it. The 625 ps between Start phases is almost exactly four periods of that 158 ps ripple, so it reaches the sweep as a slow drift. Stages without their series enables made it worse, and a stiff supply, a wider driver on the p-switch line, and wider drivers that switch both lines within 19 ps of each other left it as it was. Only ideal complementary sources on the two fast lines about halved it. It is not removed (design review, D7).

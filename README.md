@@ -80,6 +80,8 @@ Figures from `.ci/run` on a clean clone with an empty HOME, on a machine with 8 
 | Model against transistors | 3 ps at tt | not built | | | model |
 | Logic bench, reset test, flow slack and routing | see limits | not built | | | logic, flow |
 
+At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
+
 At tt the ring runs at f_H 622 MHz and f_L 267 MHz (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns), and one stage's switch gates left off fast_line fail LVS.
 
 The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm: its Nutt interval (rearm_interval, -2.60 ps) and the ring edges from re-arm to the second Start (rearm_idle_edges, 0) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm: no ring edge follows re-arm at any corner (span_idle_edges, 0).
@@ -91,7 +93,7 @@ Records outside CI, on the same machine, with the circuit and benches of this re
 | Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring |
 | Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring |
 | Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 1.61 ps rms, 4.81 ps peak, 16 conversions | `make ladder`, extracted ring, digital logic |
-| Crossings of the supply and temperature ranges, and sf and fs | see `doc/crossed_corners.rst` | `make crossed`, extracted ring |
+| Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring |
 
 Open items stand in `signoff/pending`.
 
