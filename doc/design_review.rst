@@ -110,7 +110,7 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D7
      - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
      - serious
-     - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Five changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only the two fast lines driven by ideal complementary sources that follow ``fast`` gave less, 13 ps. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' timing and edges are not what sets the step's variation, and what the ideal sources remove (their zero impedance against the stages' coupling into the lines, or the missing driver devices) was not pinned down. No change to the ring was made. The rows hold at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model is to carry the step as a function of the switch phase (kaoringstamp architecture, Benches and rows).
+     - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only ideal complementary sources on the two fast lines gave less: 13 ps when they follow ``fast``, and 12, 12 and 16 ps as linear ramps of 40, 100 and 200 ps, and still 16 and 19 ps with one line 20 ps after the other. A 400 ps ramp gave 46 ps, most of it at one switch phase. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' skew, the supply and the drivers' strength account for little of it. What the ideal ramps do that the real drivers do not was not pinned down, and the next suspect is the slow tail of a real edge, in which the switches turn off. No change to the ring was made. The rows hold at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model is to carry the step as a function of the switch phase (kaoringstamp architecture, Benches and rows).
      - ``sweep`` at ss_cold, error against phase, and the switch-step runs, in the records below.
 
 Records
@@ -122,7 +122,7 @@ The sweep with each fast line split into a resistor ladder along the stage order
 
 The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
 
-The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in the CI run above at ss_cold, run by hand with ngspice 45 and not kept in the project: the sweep's conversion decks of phases 0, 7, 12 and 15 with the ring clock, ``fast``, the fast lines and the supply also saved, and the ring bench's deck with its switch set to a fixed time (20 ns plus 26.4 ps steps) and the run extended to 45 ns. The five changes tried used that ring bench deck with the schematic ring in place of the extracted one, 13.5 fF on each ring node and 35 fF on each fast line. For each fast-to-slow switch, the step is the time of the settled edges (a line through the last slow edges, or the first fast edges after the switch back) less the time an instant change of frequency would give from the ring phase at the switch.
+The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in the CI run above at ss_cold, run by hand with ngspice 45 and not kept in the project: the sweep's conversion decks of phases 0, 7, 12 and 15 with the ring clock, ``fast``, the fast lines and the supply also saved, and the ring bench's deck with its switch set to a fixed time (20 ns plus 26.4 ps steps) and the run extended to 45 ns. The changes tried used that ring bench deck with the schematic ring in place of the extracted one, 13.5 fF on each ring node and 35 fF on each fast line. For each fast-to-slow switch, the step is the time of the settled edges (a line through the last slow edges, or the first fast edges after the switch back) less the time an instant change of frequency would give from the ring phase at the switch.
 
 .. list-table::
    :header-rows: 1

@@ -101,4 +101,4 @@ One sweep conversion at tt decoded 36 ps from the others, which failed the peak 
 
 Error at ss_cold follows the switch phase
 -----------------------------------------
-At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (4.4 ps rms), where tt and ff_hot showed 1.9 and 0.9 ps rms. The ring's step in phase at each switch from fast to slow depends on where the switch lands within a pair of stage transits: each fast, slow and fast round trip adds 43.8 to 53.1 ps to the ring edges, on one smooth curve of the switch phase, and calibration, which holds the ring in one mode, sees none of it. The 625 ps between Start phases is almost exactly four periods of that 158 ps ripple, so it reaches the sweep as a slow drift. Stages without their series enables made it worse, and a stiff supply, a wider driver on the p-switch line, and wider drivers that switch both lines within 19 ps of each other left it as it was. Only ideal complementary sources on the two fast lines about halved it. It is not removed (design review, D7).
+At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (4.4 ps rms), where tt and ff_hot showed 1.9 and 0.9 ps rms. The ring's step in phase at each switch from fast to slow depends on where the switch lands within a pair of stage transits: each fast, slow and fast round trip adds 43.8 to 53.1 ps to the ring edges, on one smooth curve of the switch phase, and calibration, which holds the ring in one mode, sees none of it. The 625 ps between Start phases is almost exactly four periods of that 158 ps ripple, so it reaches the sweep as a slow drift. Stages without their series enables made it worse, and a stiff supply, a wider driver on the p-switch line, and wider drivers that switch both lines within 19 ps of each other left it as it was. Only ideal complementary sources on the two fast lines, as ramps of 40 to 200 ps, about halved it, even with the lines 20 ps apart. It is not removed (design review, D7).
