@@ -45,7 +45,7 @@ The locked corners pair the slow process with low supply and cold, and the fast 
 Results
 -------
 
-Nothing failed at the crossings. Every block started, the ring converted all 16 Start phases at each crossing, and every row that the three benches judge is met with margin. The closest is the jitter estimate at ff_hot_low, 4.68 ps against the stretch goal of 5 ps. The figures come from ``make crossed`` on the design of the CI run recorded in the design review (commit 32bd528), each bench run once by ``signoff sim benches/crossed.toml BENCH --corner CROSSING --samples 0``, with the log of each crossing in ``build/records/crossed.CROSSING.log``.
+Nothing failed at the crossings. Every block started, the ring converted all 16 Start phases at each crossing, and every row that the three benches measure is met. The closest is the jitter estimate at ff_hot_low, 4.68 ps against the stretch goal of 5 ps. The figures come from ``make crossed`` on the design of the CI run recorded in the design review (commit 32bd528), each bench run once by ``signoff sim benches/crossed.toml BENCH --corner CROSSING --samples 0``, with the log of each crossing in ``build/records/crossed.CROSSING.log``.
 
 .. list-table::
    :header-rows: 1

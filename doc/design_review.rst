@@ -143,7 +143,7 @@ The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in t
      - -0.89
      - 0.97
 
-Error against Start phase at ss_cold (D7), in ps with the mean removed. Before: the first cut's schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). After: the drawn ring, extracted, with the digital view (CI). Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
+Error against Start phase at ss_cold (D7), in ps with the mean removed. First cut: the schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). Drawn ring: the extracted ring with the digital view (CI). D7 is not removed, so the second row is the design as it stands, not a fix. Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. Before: 
      - 14
      - 15
      - rms
-   * - Before
+   * - First cut
      - 4.38
      - -0.19
      - -0.09
@@ -184,7 +184,7 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. Before: 
      - 0.49
      - -1.90
      - 2.57
-   * - After
+   * - Drawn ring
      - -3.32
      - -0.79
      - 3.21
