@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder clean
+.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots clean
 
 all: gates synth cells pins layout extract
 
@@ -41,6 +41,11 @@ layout: $(BUILD)/gds/sro_ring.gds
 $(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/sro_ring.py $@ | tee $(BUILD)/gds/sro_ring.log
+
+# The datasheet's error plot from the last signoff run's sweep logs, committed
+SWEEP_LOGS := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/signoff/kaoringstamp/spec/sweep/$(corner)/command.log)
+plots:
+	$(PYTHON) scripts/plot_sweep.py $(SWEEP_LOGS) doc/sweep_error.png
 
 # Picture of the ring for the documents, committed
 layout-png: $(BUILD)/gds/sro_ring.gds
@@ -108,6 +113,25 @@ $(BUILD)/records/crossed.%.log: all
 		signoff sim benches/crossed.toml $$bench --corner $* --samples 0 2>&1 | tee -a $@.part; \
 		echo "signoff sim of $$bench at $* ended with status $${PIPESTATUS[0]}" | tee -a $@.part; \
 	done
+	mv $@.part $@
+
+# The ring at the flow's slow and fast Liberty corners, for the ring periods of flow/constraint.sdc, once, outside CI
+timing-corners: all
+	mkdir -p $(BUILD)/records
+	for corner in lib_slow lib_fast; do \
+		signoff sim benches/timing_corners.toml ring --corner $$corner --samples 0 2>&1 | tee $(BUILD)/records/ring.$$corner.log || exit 1; \
+	done
+
+# One conversion at two supplies and two temperatures around typical, once, outside CI, and the
+# decoded offset's sensitivity to each
+SENSITIVITY := tt tt_low tt_high tt_cold tt_hot
+sensitivity: $(foreach corner,$(SENSITIVITY),$(BUILD)/records/offset.$(corner).log)
+	$(PYTHON) scripts/sensitivity.py $^ | tee $(BUILD)/records/sensitivity.txt
+
+$(BUILD)/records/offset.%.log: all
+	mkdir -p $(dir $@)
+	signoff sim benches/sensitivity.toml offset --corner $* --samples 0 2>&1 | tee $@.part
+	cat $(BUILD)/signoff/kaoringstamp_sensitivity.sim.offset/spec/offset/$*/command.log >> $@.part
 	mv $@.part $@
 
 clean:

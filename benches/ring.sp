@@ -110,6 +110,8 @@ if t_fast_last > t_fast_first
   if t_slow_last > t_slow_first
     let ratio = (4 / (t_fast_last - t_fast_first)) / (3 / (t_slow_last - t_slow_first))
     print ratio
+    let f_high_mhz = 4 / (t_fast_last - t_fast_first) / 1e6
+    print f_high_mhz
   end
 end
 .endc

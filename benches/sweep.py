@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kaoringstamp import calibration, decode, ladder, runner, stimulus, waves  # noqa: E402
+from kaoringstamp import calibration, decode, ladder, model, model_runs, runner, stimulus, waves  # noqa: E402
 
 PHASES = 16
 WINDOW = 450e-9
@@ -63,11 +63,51 @@ def idle_edges(data, vdd, start):
     return int((ring > rearm[0]).sum())
 
 
+def model_start(data, vdd, start, name):
+    """The Start of a conversion as the model takes it: its delay after the rising clk_ref pin edge
+    one period before the first one that follows it, and its width."""
+    t = data["time"]
+    rises = waves.crossings(t, data["v(clk_ref)"], vdd / 2, "rise")
+    following = rises[rises > start]
+    falls = waves.crossings(t, data["v(start)"], vdd / 2, "fall")
+    falls = falls[falls > start]
+    if len(following) == 0:
+        raise ValueError(f"{name}: no clk_ref edge follows the Start")
+    # a Start that outlasts the run is held to the end of the model's conversion
+    width = falls[0] - start if len(falls) else WIDTHS[-1]
+    return start - (following[0] - stimulus.T_REF), width
+
+
+def model_deviation(parameters, starts, transistor_errors, beta1, beta2, folder):
+    """Largest difference in ps between the model's decoded times and the transistors', at the same phases.
+
+    Both errors are decoded less applied on their own time base, so their difference is the
+    difference of the decoded times for the same Start against the same clk_ref edges.
+    """
+    if not starts:
+        print("model: no transistor conversion to compare with", flush=True)
+        return float("nan")
+    records = model.sweep(parameters, starts, folder)
+    differences = []
+    for index, (record, transistors) in enumerate(zip(records, transistor_errors)):
+        modelled = model.decoded_error(record, beta1, beta2)
+        differences.append((modelled - transistors) * 1e12)
+        print(f"model conversion {index}: ring counts {list(record.ring_counts)}, error before offset removal "
+              f"{modelled * 1e12:.2f} ps, {differences[-1]:+.2f} ps from the transistors", flush=True)
+    print(f"model against transistors: mean {sum(differences) / len(differences):+.2f} ps over {len(differences)} phases",
+          flush=True)
+    return max(abs(value) for value in differences)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="16-phase conversion sweep with the logic in the digital view")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
     parser.add_argument("--ladder", type=Path, help="the layout script's log: split each fast line into an RC ladder")
+    parser.add_argument("--phases", type=int, nargs="+", choices=range(PHASES), metavar="PHASE",
+                        help="run only these of the 16 phases")
+    parser.add_argument("--no-model", action="store_true", help="leave out the block runs and the model")
     args = parser.parse_args(argv)
+    phases = sorted(set(args.phases)) if args.phases else list(range(PHASES))
     started = time.time()
     corner, vdd, folder, common = stimulus.bench_setting("digital")
     if args.ladder:
@@ -78,14 +118,18 @@ def main(argv=None):
         common["netlist"] = str(netlist)
         print(f"fast lines as ladders along the row, {ohms['fast_line']:g} and {ohms['fast_line_b']:g} Ohm to the farthest switch",
               flush=True)
-    print(f"sweep at {corner}: {PHASES} conversions and two held-ring runs", flush=True)
+    blocks = 0 if args.no_model else model_runs.RUNS
+    print(f"sweep at {corner}: {len(phases)} conversions, two held-ring runs and {blocks} ring block runs for the model",
+          flush=True)
 
-    # Held ring, fast then slow
+    # Held ring, fast then slow, and the ring's round trips for the model
     decks = calibration.decks(common, vdd, MAX_STEP)
+    if not args.no_model:
+        decks.update(model_runs.decks(common, MAX_STEP))
 
     # Start phases spread over one reference period
     starts = {}
-    for phase in range(PHASES):
+    for phase in phases:
         rise, grid = stimulus.start_at((phase + 0.37) / PHASES)
         t_end = rise + WINDOW
         name = f"phase{phase:02d}"
@@ -103,11 +147,17 @@ def main(argv=None):
     stimulus.prepare(folder, decks)
     runs = runner.run_decks(decks, folder, jobs=args.workers, expected=["waves.txt"])
 
-    # Calibration from the divided ring
+    # Calibration from the divided ring, and the model's parameters
     beta1, beta2 = calibration.betas(folder, vdd)
+    if not args.no_model:
+        f_high, f_low = calibration.frequencies(folder, vdd)
+        parameters, found, residual = model_runs.from_folder(folder, common, f_high, f_low)
+        for line in model_runs.report(parameters, found, residual):
+            print(line, flush=True)
 
     # Decode each conversion
     decoded, applied, lengths, idle = [], [], [], None
+    transistor_errors, model_starts = [], []
     for name, rise in starts.items():
         data = waves.read(folder / name / "waves.txt")
         t = data["time"]
@@ -129,12 +179,18 @@ def main(argv=None):
         instant = decode.start_instant(record.ring_counts, record.ref_counts, record.done_edge, edges, beta1, beta2)
         decoded.append(instant)
         applied.append(start[0])
+        transistor_errors.append(instant - start[0])
+        model_starts.append(model_start(data, vdd, start[0], name))
         lengths.append(done[0] - start[0])
         print(f"{name}: ring counts {list(record.ring_counts)}, reference counts {list(record.ref_counts)}, "
               f"error before offset removal {(instant - start[0]) * 1e12:.2f} ps", flush=True)
         if name == f"phase{SPAN_PHASE:02d}":
             idle = idle_edges(data, vdd, start[0])
             print(f"{name}: second Start ignored, {idle} ring edges from re-arm to the end of the run", flush=True)
+
+    # The model at the same Start phases
+    if not args.no_model:
+        deviation = model_deviation(parameters, model_starts, transistor_errors, beta1, beta2, folder / "model")
 
     # Figures
     if len(decoded) >= 2:
@@ -150,6 +206,8 @@ def main(argv=None):
     print(f"conversions = {len(decoded)}")
     if idle is not None:
         print(f"idle_edges = {idle}")
+    if not args.no_model:
+        print(f"model_deviation_max_ps = {deviation:.4f}")
 
 
 if __name__ == "__main__":

@@ -102,3 +102,7 @@ One sweep conversion at tt decoded 36 ps from the others, which failed the peak 
 Error at ss_cold follows the switch phase
 -----------------------------------------
 At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (4.4 ps rms), where tt and ff_hot showed 1.9 and 0.9 ps rms. The ring's step in phase at each switch from fast to slow depends on where the switch lands within a pair of stage transits: each fast, slow and fast round trip adds 43.8 to 53.1 ps to the ring edges, on one smooth curve of the switch phase, and calibration, which holds the ring in one mode, sees none of it. The 625 ps between Start phases is almost exactly four periods of that 158 ps ripple, so it reaches the sweep as a slow drift. Stages without their series enables made it worse, and a stiff supply, a wider driver on the p-switch line, and wider drivers that switch both lines within 19 ps of each other left it as it was. Only ideal complementary sources on the two fast lines, as ramps of 40 to 200 ps, about halved it, even with the lines 20 ps apart. It is not removed (design review, D7).
+
+Model lost its phase steps at the next edge
+-------------------------------------------
+The first model put each ring edge exactly at its target phase when it fired. A switch to slow adds about 0.21 periods to the ring's phase at tt (the fast line settles over some 600 ps, so the ring runs fast for that long after the logic's edge), which often carries the phase past the next edge. That edge fired at once and set the phase back to its target, so the step was lost, and 16 model conversions decoded up to 335 ps apart where the transistors agree within 10 ps. The edge now keeps the phase that the ring has reached, and a unit test runs 16 model conversions with steps of that size and requires one decoded offset within two decoding steps.

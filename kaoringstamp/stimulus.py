@@ -57,7 +57,7 @@ def clock_edges(grid, t_end):
     return edges
 
 
-def _clock_source(grid, t_end):
+def clock_source(grid, t_end):
     points = ["0 0"]
     for edge, high in clock_edges(grid, t_end):
         points += [f"{edge - EDGE / 2:.12g} 0", f"{edge + EDGE / 2:.12g} {{vdd}}",
@@ -107,7 +107,7 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
         "vload vdd_load 0 {vdd}",
         "",
         "* Reference clock, wake pulses then 100 MHz, 100 ps edges through 200 Ohm",
-        _clock_source(grid, t_end),
+        clock_source(grid, t_end),
         "rclk clk_source clk_ref 200",
         "",
         "* Start pulses, 100 ps edges through 1 kOhm",

@@ -187,7 +187,7 @@ module ref_side (
           ring_rst <= 1'b1;
           state    <= HOLD;
         end else if (flag_ref == flag_ring_meta) begin
-          // R_(i+1) ends cycle i; the ring count is steady from E_i to E_(i+1)
+          // R_(i+1) ends cycle i; the ring count loads one ring edge after E_i, at least 5 ns earlier
           count_ring  <= ring_count;
           count_ref   <= ref_count + 3'd1;
           count_valid <= 1'b1;

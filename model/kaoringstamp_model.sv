@@ -1,0 +1,103 @@
+// kaoringstamp, analog blocks as real-number models around the logic
+`timescale 1ns / 1fs
+
+module kaoringstamp_model #(
+    // defaults from the sweep's ring block runs at typical, extracted ring
+    parameter real F_HIGH = 0.621981,
+    parameter real F_LOW = 0.266538,
+    parameter real DUTY_HIGH = 0.489601,
+    parameter real DUTY_LOW = 0.495237,
+    parameter real PHASE_START = -0.15917,
+    parameter real STEP_SLOW_0 = 0.213837,
+    parameter real STEP_SLOW_C1 = -0.000139644,
+    parameter real STEP_SLOW_S1 = 0.000668939,
+    parameter real STEP_SLOW_C2 = -4.28077e-05,
+    parameter real STEP_SLOW_S2 = 4.45365e-05,
+    parameter real STEP_FAST_0 = -0.221316,
+    parameter real STEP_FAST_C1 = -2.01432e-05,
+    parameter real STEP_FAST_S1 = -1.59551e-05,
+    parameter real STEP_FAST_C2 = 2.02581e-05,
+    parameter real STEP_FAST_S2 = -7.81316e-06,
+    parameter real NOISE_HIGH = 0.0,
+    parameter real NOISE_LOW = 0.0,
+    parameter int SEED = 1,
+    // clk_ref pin to the logic's clock, rising and falling, ns
+    parameter real REF_DELAY_RISE = 0.141984,
+    parameter real REF_DELAY_FALL = 0.143744,
+    // every logic input's own delay, ns
+    parameter real INPUT_DELAY = 0.01,
+    // logic clock edge to the ramp at fast's cell input, ns; the ring's own delay is in its steps
+    parameter real FAST_DELAY = 0.613553,
+    parameter real ARM_DELAY = 0.372045,
+    parameter real RUN_DELAY = 0.318399
+) (
+    input  logic       start,
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       test,
+    output logic [5:0] count_ring,
+    output logic [2:0] count_ref,
+    output logic       count_valid,
+    output logic       done,
+    output logic       div_out
+);
+
+  logic start_fast, run, start_level, clear, fast, div;
+  logic ring_clk;
+  logic ref_clk = 1'b0, ring_clk_in = 1'b0, run_in = 1'b0, level_in = 1'b0;
+  logic fast_line = 1'b1;
+
+  start_rx_model #(
+      .ARM_DELAY(ARM_DELAY),
+      .RUN_DELAY(RUN_DELAY)
+  ) u_start_rx (
+      .start      (start),
+      .clear      (clear),
+      .start_fast (start_fast),
+      .run        (run),
+      .start_level(start_level)
+  );
+
+  sro_ring_model #(
+      .F_HIGH(F_HIGH), .F_LOW(F_LOW), .DUTY_HIGH(DUTY_HIGH), .DUTY_LOW(DUTY_LOW), .PHASE_START(PHASE_START),
+      .STEP_SLOW_0(STEP_SLOW_0), .STEP_SLOW_C1(STEP_SLOW_C1), .STEP_SLOW_S1(STEP_SLOW_S1),
+      .STEP_SLOW_C2(STEP_SLOW_C2), .STEP_SLOW_S2(STEP_SLOW_S2),
+      .STEP_FAST_0(STEP_FAST_0), .STEP_FAST_C1(STEP_FAST_C1), .STEP_FAST_S1(STEP_FAST_S1),
+      .STEP_FAST_C2(STEP_FAST_C2), .STEP_FAST_S2(STEP_FAST_S2),
+      .NOISE_HIGH(NOISE_HIGH), .NOISE_LOW(NOISE_LOW), .SEED(SEED)
+  ) u_ring (
+      .released(start_fast | run),
+      .fast    (fast_line),
+      .ring_clk(ring_clk)
+  );
+
+  // Reference buffer and the logic's input delays, as transport delays
+  always @(clk_ref)
+    if (clk_ref) ref_clk <= #(REF_DELAY_RISE + INPUT_DELAY) 1'b1;
+    else ref_clk <= #(REF_DELAY_FALL + INPUT_DELAY) 1'b0;
+  always @(ring_clk) ring_clk_in <= #(INPUT_DELAY) ring_clk;
+  always @(run) run_in <= #(INPUT_DELAY) run;
+  always @(start_level) level_in <= #(INPUT_DELAY) start_level;
+
+  conv_ctrl u_logic (
+      .clk_ref    (ref_clk),
+      .ring_clk   (ring_clk_in),
+      .run        (run_in),
+      .start_level(level_in),
+      .rst_n      (rst_n),
+      .test       (test),
+      .fast       (fast),
+      .clear      (clear),
+      .count_ring (count_ring),
+      .count_ref  (count_ref),
+      .count_valid(count_valid),
+      .done       (done),
+      .div        (div)
+  );
+
+  // fast through the logic's output cell and the ring's line drivers
+  always @(fast) fast_line <= #(FAST_DELAY) fast;
+
+  assign div_out = div;
+
+endmodule
