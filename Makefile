@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots clean
+.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
 
 all: gates synth cells pins layout extract
 
@@ -114,6 +114,16 @@ $(BUILD)/records/crossed.%.log: all
 		echo "signoff sim of $$bench at $* ended with status $${PIPESTATUS[0]}" | tee -a $@.part; \
 	done
 	mv $@.part $@
+
+# The model's records at the three corners, each from the same ring block runs as the sweep, once,
+# outside CI: INL over 1,000 Start phases, Nutt precision over the 16-bit range, and the tester's
+# calibration with its gate time. Each writes its picture into doc/ from the tt run.
+RECORD_CORNERS := tt ss_cold ff_hot
+inl nutt calibration: all
+	mkdir -p $(BUILD)/records
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim benches/records.toml $@ --corner $$corner --samples 0 2>&1 | tee $(BUILD)/records/$@.$$corner.log || exit 1; \
+	done
 
 # The ring at the flow's slow and fast Liberty corners, for the ring periods of flow/constraint.sdc, once, outside CI
 timing-corners: all

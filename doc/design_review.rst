@@ -26,7 +26,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
      - The decoding ends on the tenth ring residue, taken at the middle of its interval, so the step is beta1^10 T_L, 0.6 ps at a ratio of 2.35.
-     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps.
+     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes the 16 phases at tt within 2.1 ps of the transistors at 15 of them and 4.9 ps at phase 5, against the 3 ps of the specification, so that row stays open (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
    * - R4
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - A logic fault that moves only the offset is removed by the bench, and Icarus has no metastability.
      - minor
      - The planned logic fault is a reference counter not cleared between cycles. The logic bench also checks the residue window and that ``fast`` rises only at a rising ring edge.
-     - Logic bench, not built yet and listed as pending.
+     - ``logic`` bench (model/logic_tb.sv around the model, Icarus): 101,754 checks and no failure over 716 conversions, among them the residue window on both hand-overs, ``fast`` rising only at a rising ring edge, a Start while busy, at re-arm and held over re-arm, TEST and reset mid-conversion, the ring-side watchdog and the divider. The reset test finds no unknown output bit after reset in eight input states. The planted fault (reference counter not cleared between cycles) fails the bench with 8,341 failed checks.
    * - R9
      - Benches share no results, so the flow cannot read the ring period from the ring bench.
      - minor
      - The SDC holds constant ring periods from named ring runs, one for each timing corner (S3).
-     - Flow bench, not built yet and listed as pending.
+     - ``flow`` bench (S3).
    * - R10
      - The switch branch is a stack, which slows more than an inverter at ss_cold, so a ratio centred at 2.30 falls to 2.08 there. f_H at ff_hot is near 1.1 GHz.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - One ring clock period for all timing corners, from the fastest f_H (near 1.1 GHz at ff_hot) less 10%, is 0.82 ns. At the slow library corner the falling-to-rising hand-over on the ring side then has 0.41 ns, about half of what a kit flip-flop needs there, although the ring runs near 330 MHz at ss_cold. No logic could meet that setup row.
      - serious
      - The SDC gives each timing corner its own ring clock period: the fastest f_H simulated at that library's process, supply and temperature, less 10%, with the 5% derate.
-     - Flow bench, not built yet and listed as pending with this rule.
+     - ``flow`` bench: the kit's stock OpenROAD flow on conv_ctrl, each corner timed on its own with its Liberty and the routed parasitics, 5% derate. The ring runs at 424.15 MHz at the slow library's process, supply and temperature (ss, 1.60 V, 100 C) and 833.93 MHz at the fast one's (ff, 1.95 V, -40 C), ``make timing-corners`` on the extracted ring, so the SDC gives ring_clk 2.143 and 1.090 ns. Setup slack 0.033 and 0.250 ns, hold slack 0.495 and 0.160 ns at the slow and fast corners, no routing violation.
    * - D1
      - The first edge was 173 ps at ss_cold with 1 fF of wire on each ring node, and 189 ps with drawn-wire estimates (3.5 fF a node, 5 fF on release and releaseb, 35 fF on each fast line, 3 fF on start_fast), which left 11 ps for what extraction adds. The ring bench also left out the top level's wire loads on start_fast and run.
      - serious
@@ -112,6 +112,11 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious
      - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only ideal complementary sources on the two fast lines gave less: 13 ps when they follow ``fast``, and 12, 12 and 16 ps as linear ramps of 40, 100 and 200 ps, and still 16 and 19 ps with one line 20 ps after the other. A 400 ps ramp gave 46 ps, most of it at one switch phase. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' skew, the supply and the drivers' strength account for little of it. What the ideal ramps do that the real drivers do not was not pinned down, and the next suspect is the slow tail of a real edge, in which the switches turn off. No change to the ring was made. The rows hold at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model is to carry the step as a function of the switch phase (kaoringstamp architecture, Benches and rows).
      - ``sweep`` at ss_cold, error against phase, and the switch-step runs, in the records below.
+   * - D8
+     - The decoded offset moves by about 417 ps between 1.62 and 1.98 V at tt (about 1.2 ps per mV), and by -94 ps from -30 to 85 C, on the schematic. The Nutt subtraction removes it only as far as both conversions of a measurement see the same supply.
+     - serious for the user
+     - The datasheet states the offset's sensitivity to supply and temperature, and the supply difference between the two conversions of a measurement that keeps the 12 ps.
+     - ``make sensitivity``: one conversion (phase 0) at 1.75, 1.80 and 1.85 V and at -30, 27 and 85 C at tt, extracted ring. Each calibrated at its own setting, the offset moves by 1.47 ps per mV and -0.90 ps per C. With the calibration held at 1.8 V and 27 C it moves by -23.6 ps per mV and 9.96 ps per C, because the ring's frequency moves by about 0.1% per mV and the decoding weighs about 28 ns of ring running with the calibrated period. In the datasheet.
 
 Records
 -------

@@ -106,3 +106,7 @@ At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (
 Model lost its phase steps at the next edge
 -------------------------------------------
 The first model put each ring edge exactly at its target phase when it fired. A switch to slow adds about 0.21 periods to the ring's phase at tt (the fast line settles over some 600 ps, so the ring runs fast for that long after the logic's edge), which often carries the phase past the next edge. That edge fired at once and set the phase back to its target, so the step was lost, and 16 model conversions decoded up to 335 ps apart where the transistors agree within 10 ps. The edge now keeps the phase that the ring has reached, and a unit test runs 16 model conversions with steps of that size and requires one decoded offset within two decoding steps.
+
+Model against transistors at one phase
+--------------------------------------
+At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run, and the row stays open.

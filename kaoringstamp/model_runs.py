@@ -18,7 +18,9 @@ BRIDGE_RAMP = 60e-12
 INPUT_DELAY = 10e-12
 # A flip-flop and four 1 ps gates lie between a clock edge and fast's output delay
 GATE_DELAY = 6e-12
-START = 2e-9
+# The Start comes 6 ns after clear falls. The receiver's pass gate is still settling 1 ns after
+# clear, and a Start then starts the ring 0.8 ps later than a settled one at typical.
+START = 7e-9
 START_WIDTH = 1e-9
 CLEAR_FALL = 1e-9
 # A conversion holds the ring slow for half a reference period, then up to a falling and a
@@ -31,7 +33,7 @@ SETTLE = 1e-9
 SLOW_SETTLE = 3e-9
 FAST_EDGES = 3
 T_END = 400e-9
-SAVES = ["start", "clk_ref", "ref_clk", "run", "ring_clk", "fast_in", "xstart_rx.armed"]
+SAVES = ["start", "clk_ref", "ref_clk", "run", "ring_clk", "fast_in", "fast", "xstart_rx.armed", "probe_ref", "probe_ring"]
 HARMONICS = 2
 NAMES = ["0", "C1", "S1", "C2", "S2"]
 
@@ -137,6 +139,16 @@ def deck(header, netlist, vdd, delays, run, max_step=10e-12):
         "cw_start_fast start_fast 0 3f",
         "cw_start_level start_level 0 5f",
         "",
+        "* The digital view's path from each clock to fast's cell, as a probe that drives nothing.",
+        "* Its bridge sees a crossing only at a time point, so the path's mean delay is measured here.",
+        "aprobe_in [ref_clk ring_clk] [d_probe_ref d_probe_ring] probe_bridge_in",
+        "aprobe_ref d_probe_ref d_probe_ref_late probe_delay",
+        "aprobe_ring d_probe_ring d_probe_ring_late probe_delay",
+        "aprobe_out [d_probe_ref_late d_probe_ring_late] [probe_ref probe_ring] probe_bridge_out",
+        f".model probe_bridge_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g})",
+        f".model probe_delay d_buffer(rise_delay={fast_delay(delays):.6g} fall_delay={fast_delay(delays):.6g} input_load=0)",
+        f".model probe_bridge_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise={BRIDGE_RAMP:g} t_fall={BRIDGE_RAMP:g})",
+        "",
         f".save {' '.join(f'v({node})' for node in SAVES)}",
         ".options klu",
         f".tran {max_step:g} {T_END:g} 0 {max_step:g} uic",
@@ -161,6 +173,8 @@ class RunEdges:
     ref_delay_fall: float
     run_delay: float
     arm_delay: float
+    fast_delay_fall: float
+    fast_delay_rise: float
 
 
 def read_run(path, vdd):
@@ -186,7 +200,18 @@ def read_run(path, vdd):
                     _delay(clock_rise[clock_rise > stimulus.GRID_FROM], cross("ref_clk", "rise"), path, "ref_buf rising"),
                     _delay(clock_fall[clock_fall > stimulus.GRID_FROM], cross("ref_clk", "fall"), path, "ref_buf falling"),
                     _delay(start, cross("run", "rise"), path, "run"),
-                    _delay(np.array([CLEAR_FALL + stimulus.EDGE / 2]), cross("xstart_rx.armed", "rise"), path, "arming"))
+                    _delay(np.array([CLEAR_FALL + stimulus.EDGE / 2]), cross("xstart_rx.armed", "rise"), path, "arming"),
+                    # each clock's rising crossing to the start of the bridge's ramp, less the input delay
+                    _delay(_logic_clock(clock_rise, cross("ref_clk", "rise")), cross("probe_ref", "rise"), path,
+                           "probe of the reference path") - BRIDGE_RAMP / 2,
+                    _delay(cross("ring_clk", "rise"), cross("probe_ring", "rise"), path, "probe of the ring path") - BRIDGE_RAMP / 2)
+
+
+def _logic_clock(pin, clock):
+    """ref_buf's rising output crossings that follow the regular clock's pin edges."""
+    pin = pin[pin > stimulus.GRID_FROM]
+    following = [clock[clock > edge][0] for edge in pin if np.any(clock > edge)]
+    return np.array(following)
 
 
 def _delay(causes, effects, path, name):
@@ -306,7 +331,8 @@ def parameters(runs, f_high, f_low, delays):
         "REF_DELAY_RISE": float(np.mean([run.ref_delay_rise for run in runs])) * 1e9,
         "REF_DELAY_FALL": float(np.mean([run.ref_delay_fall for run in runs])) * 1e9,
         "INPUT_DELAY": INPUT_DELAY * 1e9,
-        "FAST_DELAY": fast_delay(delays) * 1e9,
+        "FAST_DELAY": (float(np.mean([run.fast_delay_fall for run in runs])) - INPUT_DELAY) * 1e9,
+        "FAST_DELAY_RISE": (float(np.mean([run.fast_delay_rise for run in runs])) - INPUT_DELAY) * 1e9,
         "ARM_DELAY": float(np.mean([run.arm_delay for run in runs])) * 1e9,
         "RUN_DELAY": float(np.mean([run.run_delay for run in runs])) * 1e9,
     }

@@ -5,31 +5,33 @@ module kaoringstamp_model #(
     // defaults from the sweep's ring block runs at typical, extracted ring
     parameter real F_HIGH = 0.621981,
     parameter real F_LOW = 0.266538,
-    parameter real DUTY_HIGH = 0.489601,
-    parameter real DUTY_LOW = 0.495237,
-    parameter real PHASE_START = -0.15917,
-    parameter real STEP_SLOW_0 = 0.213837,
-    parameter real STEP_SLOW_C1 = -0.000139644,
-    parameter real STEP_SLOW_S1 = 0.000668939,
-    parameter real STEP_SLOW_C2 = -4.28077e-05,
-    parameter real STEP_SLOW_S2 = 4.45365e-05,
-    parameter real STEP_FAST_0 = -0.221316,
-    parameter real STEP_FAST_C1 = -2.01432e-05,
-    parameter real STEP_FAST_S1 = -1.59551e-05,
-    parameter real STEP_FAST_C2 = 2.02581e-05,
-    parameter real STEP_FAST_S2 = -7.81316e-06,
+    parameter real DUTY_HIGH = 0.489675,
+    parameter real DUTY_LOW = 0.495247,
+    parameter real PHASE_START = -0.159363,
+    parameter real STEP_SLOW_0 = 0.213885,
+    parameter real STEP_SLOW_C1 = -0.000104896,
+    parameter real STEP_SLOW_S1 = 0.000611347,
+    parameter real STEP_SLOW_C2 = -5.08377e-06,
+    parameter real STEP_SLOW_S2 = 4.96292e-05,
+    parameter real STEP_FAST_0 = -0.22118,
+    parameter real STEP_FAST_C1 = -1.79789e-05,
+    parameter real STEP_FAST_S1 = 4.08332e-06,
+    parameter real STEP_FAST_C2 = -3.98706e-06,
+    parameter real STEP_FAST_S2 = 1.23452e-05,
     parameter real NOISE_HIGH = 0.0,
     parameter real NOISE_LOW = 0.0,
     parameter int SEED = 1,
     // clk_ref pin to the logic's clock, rising and falling, ns
-    parameter real REF_DELAY_RISE = 0.141984,
-    parameter real REF_DELAY_FALL = 0.143744,
+    parameter real REF_DELAY_RISE = 0.141979,
+    parameter real REF_DELAY_FALL = 0.143745,
     // every logic input's own delay, ns
     parameter real INPUT_DELAY = 0.01,
-    // logic clock edge to the ramp at fast's cell input, ns; the ring's own delay is in its steps
-    parameter real FAST_DELAY = 0.613553,
+    // logic clock edge to the ramp at fast's cell input, ns, for the switch to slow (from clk_ref)
+    // and back to fast (from ring_clk); the ring's own delay is in its steps
+    parameter real FAST_DELAY = 0.616033,
+    parameter real FAST_DELAY_RISE = 0.619203,
     parameter real ARM_DELAY = 0.372045,
-    parameter real RUN_DELAY = 0.318399
+    parameter real RUN_DELAY = 0.318322
 ) (
     input  logic       start,
     input  logic       clk_ref,
@@ -96,7 +98,9 @@ module kaoringstamp_model #(
   );
 
   // fast through the logic's output cell and the ring's line drivers
-  always @(fast) fast_line <= #(FAST_DELAY) fast;
+  always @(fast)
+    if (fast) fast_line <= #(FAST_DELAY_RISE) 1'b1;
+    else fast_line <= #(FAST_DELAY) fast;
 
   assign div_out = div;
 

@@ -41,14 +41,15 @@ module logic_tb;
   kaoringstamp_model u_model (.*);
 
   // Model figures that the checks use
-  real f_high, f_low, duty_low, arm_delay, line_delay, ref_low;
+  real f_high, f_low, duty_low, arm_delay, line_delay, line_delay_rise, ref_low;
   initial begin
     f_high = u_model.F_HIGH;
     f_low = u_model.F_LOW;
     duty_low = u_model.DUTY_LOW;
     arm_delay = u_model.ARM_DELAY;
-    // Start pin to the ring's fast line in test mode
+    // Start pin to the ring's fast line in test mode, falling and rising
     line_delay = u_model.INPUT_DELAY + u_model.FAST_DELAY;
+    line_delay_rise = u_model.INPUT_DELAY + u_model.FAST_DELAY_RISE;
     // low time of the logic's reference clock
     ref_low = Period / 2 + u_model.REF_DELAY_RISE - u_model.REF_DELAY_FALL;
   end
@@ -251,7 +252,7 @@ module logic_tb;
         if (fast_rise_time == last_ring_rise) check(CheckFastAtRingEdge, 1'b1, "");
         else if (u_model.clear === 1'b1 || rst_n === 1'b0) begin
           // The abort that raises clear also returns fast high; the ring must be held before it sees fast
-          #(u_model.FAST_DELAY - 0.002);
+          #(u_model.FAST_DELAY_RISE - 0.002);
           check(CheckFastAtRingEdge, u_model.u_ring.released === 1'b0,
                 $sformatf("fast rose at %.6f with clear, and reached a ring still running", fast_rise_time));
         end else
@@ -583,7 +584,7 @@ module logic_tb;
     check(CheckDivider, seen > -1e-6 && seen < 1e-6, $sformatf("fast rose %.6f ns late in test mode", seen));
     seen = next_of(FastFall, start_at, 1'b1) - fall_at - u_model.INPUT_DELAY;
     check(CheckDivider, seen > -1e-6 && seen < 1e-6, $sformatf("fast fell %.6f ns late in test mode", seen));
-    up = start_at + line_delay;
+    up = start_at + line_delay_rise;
     down = fall_at + line_delay;
     previous = start_at;
     toggles = 0;

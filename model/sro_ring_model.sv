@@ -114,25 +114,19 @@ module sro_ring_model #(
     end
   end
 
-  // Edges: wait for the next one, or start again after a change
+  // Edges: wait for the next one, or start again after a change. The wait is a delayed
+  // assignment of a token rather than a disabled fork, whose threads Icarus never frees.
   real wait_time;
-  logic fired;
+  integer token = 0, expired = 0;
   always begin
     if (!running) @(changed);
     else begin
       wait_time = (next_edge - phase_now()) / frequency;
       if (wait_time < 0.0) wait_time = 0.0;
-      fired = 1'b0;
-      fork : waiting
-        begin
-          #(wait_time) fired = 1'b1;
-          disable waiting;
-        end
-        begin
-          @(changed) disable waiting;
-        end
-      join
-      if (fired && running) begin
+      token = token + 1;
+      expired <= #(wait_time) token;
+      @(expired or changed);
+      if (expired == token && running) begin
         // a step can carry the phase past the edge, which then fires at once
         phase = phase_now();
         if (phase < next_edge) phase = next_edge;

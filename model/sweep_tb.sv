@@ -2,30 +2,31 @@
 `timescale 1ns / 1fs
 
 module sweep_tb #(
-    parameter real F_HIGH = 0.622,
-    parameter real F_LOW = 0.2665,
-    parameter real DUTY_HIGH = 0.5,
-    parameter real DUTY_LOW = 0.5,
-    parameter real PHASE_START = -0.06,
-    parameter real STEP_SLOW_0 = 0.0,
-    parameter real STEP_SLOW_C1 = 0.0,
-    parameter real STEP_SLOW_S1 = 0.0,
-    parameter real STEP_SLOW_C2 = 0.0,
-    parameter real STEP_SLOW_S2 = 0.0,
-    parameter real STEP_FAST_0 = 0.0,
-    parameter real STEP_FAST_C1 = 0.0,
-    parameter real STEP_FAST_S1 = 0.0,
-    parameter real STEP_FAST_C2 = 0.0,
-    parameter real STEP_FAST_S2 = 0.0,
+    parameter real F_HIGH = 0.621981,
+    parameter real F_LOW = 0.266538,
+    parameter real DUTY_HIGH = 0.489675,
+    parameter real DUTY_LOW = 0.495247,
+    parameter real PHASE_START = -0.159363,
+    parameter real STEP_SLOW_0 = 0.213885,
+    parameter real STEP_SLOW_C1 = -0.000104896,
+    parameter real STEP_SLOW_S1 = 0.000611347,
+    parameter real STEP_SLOW_C2 = -5.08377e-06,
+    parameter real STEP_SLOW_S2 = 4.96292e-05,
+    parameter real STEP_FAST_0 = -0.22118,
+    parameter real STEP_FAST_C1 = -1.79789e-05,
+    parameter real STEP_FAST_S1 = 4.08332e-06,
+    parameter real STEP_FAST_C2 = -3.98706e-06,
+    parameter real STEP_FAST_S2 = 1.23452e-05,
     parameter real NOISE_HIGH = 0.0,
     parameter real NOISE_LOW = 0.0,
     parameter int SEED = 1,
-    parameter real REF_DELAY_RISE = 0.06,
-    parameter real REF_DELAY_FALL = 0.06,
+    parameter real REF_DELAY_RISE = 0.141979,
+    parameter real REF_DELAY_FALL = 0.143745,
     parameter real INPUT_DELAY = 0.01,
-    parameter real FAST_DELAY = 0.3,
-    parameter real ARM_DELAY = 0.05,
-    parameter real RUN_DELAY = 0.1
+    parameter real FAST_DELAY = 0.616033,
+    parameter real FAST_DELAY_RISE = 0.619203,
+    parameter real ARM_DELAY = 0.372045,
+    parameter real RUN_DELAY = 0.318322
 );
 
   localparam real Period = 10.0;
@@ -58,6 +59,7 @@ module sweep_tb #(
       .REF_DELAY_FALL(REF_DELAY_FALL),
       .INPUT_DELAY(INPUT_DELAY),
       .FAST_DELAY(FAST_DELAY),
+      .FAST_DELAY_RISE(FAST_DELAY_RISE),
       .ARM_DELAY(ARM_DELAY),
       .RUN_DELAY(RUN_DELAY)
   ) u_model (.*);

@@ -49,7 +49,7 @@ def synthetic_run(steps_slow, steps_fast, phase_start=-0.16, start=2e-9, duty=(0
     for index in changes:
         (rising if level[index] else falling).append(times[index])
     return model_runs.RunEdges(start, np.array(rising), np.array(falling), np.array(to_slow), np.array(to_fast),
-                               0.14e-9, 0.14e-9, 0.3e-9, 0.37e-9)
+                               0.14e-9, 0.14e-9, 0.3e-9, 0.37e-9, 0.62e-9, 0.62e-9)
 
 
 class Fit(unittest.TestCase):
@@ -135,7 +135,9 @@ class Conversions(unittest.TestCase):
     """The model decodes itself: with no transistor error carried, every phase decodes to one offset."""
 
     def sweep(self, **overrides):
-        parameters = {"F_HIGH": F_HIGH * 1e-9, "F_LOW": F_LOW * 1e-9, **overrides}
+        # steps that do not depend on the switch phase, so that nothing but quantization is left
+        flat = {f"STEP_{mode}_{term}": 0.0 for mode in ("SLOW", "FAST") for term in ("C1", "S1", "C2", "S2")}
+        parameters = {"F_HIGH": F_HIGH * 1e-9, "F_LOW": F_LOW * 1e-9, **flat, **overrides}
         starts = [((k + 0.37) / 16 * decode.REF_PERIOD, 1e-9 if k % 2 else 300e-9) for k in range(16)]
         with tempfile.TemporaryDirectory() as folder:
             records = model.sweep(parameters, starts, Path(folder))
@@ -144,7 +146,7 @@ class Conversions(unittest.TestCase):
 
     def test_constant_steps_move_only_the_offset(self):
         print("16 model conversions with large constant phase steps")
-        plain = self.sweep()
+        plain = self.sweep(STEP_SLOW_0=0.0, STEP_FAST_0=0.0)
         stepped = self.sweep(STEP_SLOW_0=0.21, STEP_FAST_0=-0.22)
         step = decode.decoding_step(*decode.calibrate(F_HIGH, F_LOW)) * decode.REF_PERIOD * 1e12
         for errors in (plain, stepped):

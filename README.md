@@ -77,8 +77,12 @@ Figures from `.ci/run` on a clean clone with an empty HOME, on a machine with 8 
 | Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
 | Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | macro, extracted ring, transistor logic |
 | Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | jitter, schematic stage with extracted wiring |
-| Model against transistors | 3 ps at tt | not built | | | model |
-| Logic bench, reset test, flow slack and routing | see limits | not built | | | logic, flow |
+| Model against transistors, largest of 16 phases | 3 ps at tt | 4.9 ps, not met (one phase; the other 15 within 2.1 ps) | MODEL_SS | MODEL_FF | sweep, model against extracted ring and digital logic |
+| Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | logic, model around the RTL in Icarus |
+| Unknown output bits after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Routing violations of the logic | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd |
+| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
+| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
 
 At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
 
