@@ -100,6 +100,6 @@ Nothing failed at the crossings. Every block started, the ring converted all 16 
      - 16
      - 215.3
 
-The limits are those of the specification: a first edge of at most 200 ps, a ratio from 2.05 to 2.6, 12 ps rms and 30 ps peak error (6 ps rms as a stretch goal), 16 conversions, 400 ns a conversion, and jitter of at most 5 ps rms as a stretch goal. In phase 2 the sweep holds a second Start over re-arm and counts the ring edges from re-arm to the end of the run. It found none at any crossing. Each sweep ended with status 1, because the model row is not measured there while the model is not built. The ring and jitter benches ended with status 0 at the four crossings whose logs record it (ss_hot_low and ff_hot_low ran before the logs kept each status).
+The limits are those of the specification: a first edge of at most 200 ps, a ratio from 2.05 to 2.6, 12 ps rms and 30 ps peak error (6 ps rms as a stretch goal), 16 conversions, 400 ns a conversion, and jitter of at most 5 ps rms as a stretch goal. In phase 2 the sweep holds a second Start over re-arm and counts the ring edges from re-arm to the end of the run. It found none at any crossing. Each sweep ended with status 1, because the model row was not measured there, the model not being built at the time of these runs. The ring and jitter benches ended with status 0 at the four crossings whose logs record it (ss_hot_low and ff_hot_low ran before the logs kept each status).
 
 The sweep at ss_cold_high gives 1.64 ps rms against 4.43 ps at ss_cold, where the error follows the phase of each switch to the slow frequency (design review, D7).

@@ -26,7 +26,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
      - The decoding ends on the tenth ring residue, taken at the middle of its interval, so the step is beta1^10 T_L, 0.6 ps at a ratio of 2.35.
-     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes the 16 phases at tt within 2.1 ps of the transistors at 15 of them and 4.9 ps at phase 5, against the 3 ps of the specification, so that row stays open (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
+     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes 15 of the 16 phases at tt within 2.03 ps of the transistors and phase 5 4.88 ps away, against the 3 ps of the specification, so that row stays open (see Records). At ss_cold and ff_hot, where the row is printed and not judged, every phase agrees within 2.03 and 2.49 ps (CI). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
    * - R4
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before any design work, from the specification and the pla
 Records
 -------
 
-These runs cover D3, D4 and D7. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7, which were made by hand as described below.
+These runs cover R3, D3, D4, D7 and D8. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7 and the traced conversions of R3, which were made by hand as described below.
 
 The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 1.61 ps rms and 4.81 ps peak at tt, 16 conversions, against 1.93 and 5.62 ps in CI with each line as one node.
 
@@ -207,3 +207,6 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. First cu
      - -2.46
      - -2.35
      - 4.43
+
+The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps.
+

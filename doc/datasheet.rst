@@ -1,0 +1,269 @@
+kaoringstamp datasheet
+======================
+
+kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge, which the channel's discriminator gives, to the rising edge of the 100 MHz reference clock that follows it by 0.5 to 1.5 periods, to a few picoseconds. Two such channels and the chip's 16-bit main counter form a Nutt converter: you subtract the two channels' decoded times and add the main counter's count of reference periods between them, and the offset that both channels share cancels.
+
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is near 2.33. It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
+
+Every figure below names the run that made it and says whether it comes from the model, from the schematic or from the extracted layout. The ring (sro_ring) is simulated from its extracted layout in every transistor bench. The receiver, buffers and divider driver are simulated from their schematics, with estimated wiring. The logic runs either as its synthesized kit cells in transistors (macro bench) or in its digital view with the kit's Liberty delays (sweep bench).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - start
+     - in
+     - Start edge from the discriminator, rising, at least 1 ns high. Ignored while a conversion runs and until the macro has re-armed; a Start that is still high at re-arm is ignored until it falls and rises again.
+   * - clk_ref
+     - in
+     - 100 MHz reference clock, the chip's main counter clock.
+   * - rst_n
+     - in
+     - Asynchronous reset, low active, released through a two-stage synchronizer.
+   * - test
+     - in
+     - Test mode for calibration: the ring runs fast while start is high and slow while it is low, divided by 16 onto div_out.
+   * - count_ring[5:0]
+     - out
+     - Ring count N_ro(i) of cycle i, valid with count_valid.
+   * - count_ref[2:0]
+     - out
+     - Reference count N_ref(i) of cycle i, valid with count_valid.
+   * - count_valid
+     - out
+     - High for one clk_ref period at the end of each cycle, ten times a conversion.
+   * - done
+     - out
+     - High for one clk_ref period with the tenth count_valid.
+   * - div_out
+     - out
+     - Ring clock divided by 16 in test mode, low otherwise. Drives up to 0.5 pF.
+   * - vdd, vss
+     - supply
+     - 1.8 V, 1.62 to 1.98 V.
+
+All outputs but div_out change on the rising edge of clk_ref. Register them on the falling edge, or on the next rising edge with the hold margin of your clock tree.
+
+Timing
+------
+
+::
+
+    start     __/~~~~~~~~\____________________________________________________
+    clk_ref   ~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~ ... ~~\__/~~\__/~~\__
+                         R_0         R_1         R_2             R_10
+    ring       fast ----->|slow->|E_0 fast ----->|slow->|E_1  ...
+    count_valid ______________________/~~\__________/~~\__ ... __/~~\________
+    done        _______________________________________________ ... __/~~\________
+                                     cycle 0     cycle 1         cycle 9
+
+The receiver samples the Start on the falling edge of clk_ref, so R_0, the rising edge that ends the first fast stretch, comes 0.5 to 1.5 reference periods after the Start. Cycle i runs from R_i to R_(i+1) and takes two reference periods in normal operation, so done follows the Start by 20.5 to 21.5 periods (215 ns at every corner in the sweep bench). The macro re-arms within three reference periods after done.
+
+Reading a conversion
+--------------------
+
+Collect the ten (count_ring, count_ref) pairs of a conversion, in order, from the ten count_valid pulses, and note the main counter's value C_done at the clk_ref edge at which done rose. A record with fewer than ten count_valid pulses, or without done, is an aborted conversion (a reset, TEST raised, or a ring that stopped answering) and must be discarded.
+
+With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H from calibration, the Start lies dt_start before R_0:
+
+::
+
+    dt_start = sum over i = 0..8 of beta1^i * (beta2 * N_ro(i) - beta1 * N_ref(i))
+             + beta1^9 * (beta2 * N_ro(9) - beta2)
+
+The last term takes the tenth ring residue at the middle of its slow period. The decoding step is beta1^9 * beta2 T_ref, 0.78 ps at tt. R_0 is the main counter's edge C_done less the sum of the ten reference counts, so the decoded time on the main counter's scale is
+
+::
+
+    t_decoded = (C_done - sum of N_ref(i)) * T_ref - dt_start * T_ref
+
+t_decoded lies a fixed offset before the Start pin's edge, about 2.19 ns at tt (sweep bench, extracted ring), which the delays of the receiver, the ring's start, the switching path and the synchronizers make up. It is the same for both channels of a Nutt pair to within their matching, and it cancels in the interval t_decoded(2) - t_decoded(1). Do not use a single channel's t_decoded as an absolute time. The offset moves with supply and temperature (see below), so both conversions of one measurement must see the same supply.
+
+Calibration
+-----------
+
+beta1 and beta2 come from the tester, once per part and condition:
+
+1. Raise test. The macro enters test mode at the next rising clk_ref edges; div_out may give one runt pulse on entry and exit.
+2. Give a rising Start and hold it high. The ring runs fast, and div_out carries f_H/16.
+3. Count rising div_out edges against clk_ref over the gate time below, dropping the first divided period, and form f_H.
+4. Take start low. The ring runs slow; count again for f_L.
+5. Drop test, and form beta1 = f_L / f_H and beta2 = f_ref / f_H.
+
+The gate time sets how well beta2 is known. Counting whole divided periods, a gate of T_gate leaves beta2 uncertain by about 16 / (f_H T_gate) from the count alone. The model of the tester's sequence (``make calibration``: the real-number model with the ring's phase noise, eight seeds and 37 gate times from 1 us to 1 ms, parameters from the sweep's ring block runs on the extracted ring) gives the shortest gate that holds beta2 within 2e-4 for every seed and within the one-count bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate for beta2 within 2e-4
+     - Decoded change from the betas' error, worst seed / at the one-count bound
+     - Next shorter gate, worst seed / at the bound
+   * - tt
+     - 150 us
+     - 0.43 / 9.6 ps
+     - 120 us, 4.9 / 12.0 ps
+   * - ss_cold
+     - 220 us
+     - 3.2 / 11.3 ps
+     - 180 us, 3.1 / 13.8 ps
+   * - ff_hot
+     - 120 us
+     - 1.6 / 8.8 ps
+     - 100 us, 5.6 / 10.6 ps
+
+Use a gate of at least 250 us for each frequency. The decoded change is the largest difference over 100 Start phases between decoding with the measured and the true betas, its mean kept. Most of it is a constant of the channel, which does not cancel between two channels calibrated on their own. A gate near 1 ms brings the bound to about 1.4 ps; alternatively, start both channels from one Start edge once after calibration and subtract the interval that they report from later measurements. Phase noise adds nothing that matters over these gates.
+
+Performance
+-----------
+
+Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone of commit bea338c with the transistor benches named, at tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C) and ff_hot (1.98 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run, view
+   * - Error over 16 Start phases across one period, rms / peak (limits 12 / 30 ps)
+     - 1.93 / 5.62 ps
+     - 4.43 / 7.44 ps
+     - 0.85 / 1.65 ps
+     - ``sweep``, extracted ring, logic in its digital view
+   * - INL over 1,000 Start phases, rms / peak
+     - 0.82 / 1.96 ps
+     - 3.65 / 8.30 ps
+     - 0.20 / 0.54 ps
+     - ``make inl``, model
+   * - Nutt interval, single-shot precision from ring noise, calibration and the model's INL, 10 ns to 655 us
+     - 0.83 to 1.68 ps
+     - 1.33 to 6.74 ps
+     - 1.00 to 1.19 ps
+     - ``make nutt``, model, 200 pairs an interval
+   * - Accumulated ring jitter of a conversion, estimate from .noise (stretch 5 ps)
+     - 2.91 ps
+     - 3.24 ps
+     - 3.91 ps
+     - ``jitter``, schematic stage with extracted wiring
+   * - Nutt interval error, logic as transistors (limit 30 ps)
+     - -2.60 ps
+     - -2.46 ps
+     - -3.26 ps
+     - ``macro`` at tt, ``make logic-corners`` at the others, extracted ring
+   * - Start to done (limit 400 ns at ss_cold)
+     - 215.3 ns
+     - 215.7 ns
+     - 215.1 ns
+     - ``sweep``
+   * - f_H / f_L, ratio
+     - 622.0 / 266.5 MHz, 2.333
+     - 2.246
+     - 2.463
+     - ``sweep`` calibration at tt, ``ring`` bench ratio, extracted ring
+   * - Ratio, 30 mismatch samples
+     - 2.323 to 2.343
+     -
+     -
+     - ``ring``, extracted ring
+   * - First ring edge after Start (limit 200 ps)
+     - 102.6 ps
+     - 180.0 ps
+     - 64.9 ps
+     - ``ring``, extracted ring
+   * - Supply current, conversions at 1 MHz (limit 1.2 mA)
+     - 0.361 mA
+     - 0.225 mA
+     - 0.515 mA
+     - ``macro`` at tt, ``make logic-corners`` at the others
+   * - Model against transistors, largest of 16 phases (limit 3 ps at tt)
+     - 4.88 ps
+     - 2.03 ps
+     - 2.49 ps
+     - ``sweep``, model against extracted ring; not met at tt
+
+Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps where both Starts share a phase, so that INL cancels), and the transistors' deterministic error over the Start phase, 1.93 ps rms a conversion at tt in the sweep, of which the model's INL holds less than half at tt and most at ss_cold. Taken as a root sum of squares for two conversions, the single-shot precision is about 2.9 ps at tt, 6.4 ps at ss_cold and 1.6 ps at ff_hot. The jitter bench's 2.91 ps counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
+
+The deterministic error at ss_cold follows the Start phase as a slow drift: the ring's phase step at each switch to slow depends on where the switch lands within a pair of stage transits, which calibration cannot see (the model carries it, and its INL tracks the sweep there).
+
+Offset against supply and temperature
+-------------------------------------
+
+The decoded offset follows the supply and the temperature, because the receiver, the switching path and the ring's start all slow down with them. One conversion at phase 0 was run at 1.75, 1.80 and 1.85 V at 27 C, and at -30, 27 and 85 C at 1.80 V, typical process (``make sensitivity``, extracted ring, logic in its digital view):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Offset sensitivity at tt
+     - Calibrated at each setting
+     - Calibration held at 1.80 V, 27 C
+   * - Supply
+     - +1.47 ps/mV
+     - -23.6 ps/mV
+   * - Temperature
+     - -0.90 ps/C
+     - +9.96 ps/C
+
+With calibration at each setting, only the offset moves, and it cancels in a Nutt interval as long as both conversions see the same supply and temperature. The second column is what a measurement sees when the supply or the temperature moves after calibration: the ring's frequency changes by about 0.1% per mV (f_H 591.9, 622.0 and 651.1 MHz at 1.75, 1.80 and 1.85 V), and the decoding weighs about 28 ns of ring running with the calibrated period. A supply difference between the two conversions of one measurement therefore moves the interval by about 24 ps per mV. To keep a measurement within the specification's 12 ps rms, with the converter's own single-shot precision (below) taking about 2.9 ps of it, the supply seen by the two conversions must differ by less than 0.5 mV rms at the macro's pins. Supply noise that both conversions see alike cancels. Recalibrate after a change of the supply's set point or of the temperature by more than a few degrees; a drift of 1 C after calibration moves a conversion by about 10 ps.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Area
+     - Source
+   * - sro_ring
+     - 3,470 um2
+     - Drawn layout, 180.3 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``)
+   * - conv_ctrl
+     - 2,619 um2 of cells
+     - Stock OpenROAD flow on sky130hd (``flow`` bench): 41% of a 6,982 um2 die at the flow's 30% starting utilization
+   * - start_rx, ref_buf, two ring_buf, div_drv
+     - about 400 um2
+     - Estimate from their schematics (about 110 um of transistor width), not drawn
+   * - Macro
+     - about 9,500 um2
+     - Estimate: the ring as drawn, the logic's cells at 60% utilization (4,365 um2), the other blocks, and 15% for wiring between them
+
+The ring is over its budget of 2,500 um2, because its stages were widened for the 12 to 14 fF of wiring that the drawn row gives each node. The macro estimate stays within the 10,000 um2 budget, but only the ring is drawn.
+
+Plots
+-----
+
+.. image:: sweep_error.png
+   :alt: error against Start phase at three corners
+
+Error against Start phase at tt, ss_cold and ff_hot, mean removed (``sweep`` in ``.ci/run``, extracted ring, logic in its digital view). ``make plots`` draws it from the sweep's logs.
+
+.. image:: inl.png
+   :alt: INL over 1000 Start phases
+
+INL of the model over 1,000 Start phases at tt (``make inl``).
+
+.. image:: nutt.png
+   :alt: Nutt precision against interval
+
+Single-shot precision and mean error of a Nutt interval against the interval at tt (``make nutt``, model).
+
+.. image:: calibration.png
+   :alt: beta2 error against gate time
+
+Error of beta2 and beta1 against the calibration gate time at tt (``make calibration``, model).
+
+.. image:: sro_ring_layout.png
+   :alt: layout of the ring
+
+The drawn ring, 180.3 x 19.3 um (``make layout-png``).

@@ -2,6 +2,8 @@
 
 kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge of the discriminator to an edge of the 100 MHz reference clock, to a few picoseconds after calibration. Two such interpolators and the chip's 16-bit main counter form a Nutt converter, in which the channels' common offset cancels.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to integrate, read and calibrate the macro, with its performance over corners, its sensitivity to supply and temperature, and its area.
+
 The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is near 2.35. A switch in series with a parallel branch of each inverter sets the frequency.
 
 ```
@@ -62,7 +64,7 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone with an empty HOME, on a machine with 8 cores (CI wall time 1,940 s, of which `signoff run signoff/kaoringstamp.toml` took 1,868 s and 12,819 CPU seconds, and `signoff run signoff/sro_ring.toml` 18 s). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
+Figures from `.ci/run` on a clean clone of commit bea338c with an empty HOME, on a machine with 8 cores (CI wall time 2,086 s, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s). The model, logic and flow rows are new in that run; the transistor figures are the same as in the run before it. sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -77,7 +79,7 @@ Figures from `.ci/run` on a clean clone with an empty HOME, on a machine with 8 
 | Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
 | Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | macro, extracted ring, transistor logic |
 | Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | jitter, schematic stage with extracted wiring |
-| Model against transistors, largest of 16 phases | 3 ps at tt | 4.9 ps, not met (one phase; the other 15 within 2.1 ps) | MODEL_SS | MODEL_FF | sweep, model against extracted ring and digital logic |
+| Model against transistors, largest of 16 phases | 3 ps at tt | 4.88 ps, not met (phase 5; the other 15 within 2.03 ps) | 2.03 ps | 2.49 ps | sweep, model against extracted ring and digital logic |
 | Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | logic, model around the RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Routing violations of the logic | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd |
@@ -97,6 +99,11 @@ Records outside CI, on the same machine, with the circuit and benches of this re
 | Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring |
 | Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring |
 | Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 1.61 ps rms, 4.81 ps peak, 16 conversions | `make ladder`, extracted ring, digital logic |
+| INL of the model over 1,000 Start phases, rms / peak | tt 0.82 / 1.96 ps, ss_cold 3.65 / 8.30 ps, ff_hot 0.20 / 0.54 ps | `make inl`, model |
+| Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model |
+| Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model |
+| Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring |
+| Ring f_H at the flow's Liberty corners | 424.15 MHz at ss, 1.60 V, 100 C; 833.93 MHz at ff, 1.95 V, -40 C | `make timing-corners`, extracted ring |
 | Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring |
 
 Open items stand in `signoff/pending`.
@@ -110,7 +117,13 @@ The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_s
 
 `make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
 
-Longer runs are make targets outside CI, and their results are recorded below: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`) and `make layout-png` (the layout picture).
+Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
+
+## Model, logic bench and flow
+
+The real-number model (`model/`) runs the unchanged RTL in Icarus around SystemVerilog models of the receiver and the ring. The ring is a phase that advances at f_H or f_L as `fast` says, and each switch adds the ring's phase step as a function of where it lands within a pair of stage transits, a mean and two harmonics. The sweep bench takes every parameter from runs of the same corner: f_H and f_L from its held-ring calibration, and the rest from four ring block runs of the extracted ring with the receiver, buffers and fast cell as the top level loads them (the phase at the Start pin, ref_buf's delays, the digital view's path to the fast cell through a probe of bridges, the duty of ring_clk, and 16 round trips fast, slow and fast with the switches spread over a pair of stage transits). It then runs the model at the transistors' own 16 Start phases and prints the largest difference of the decoded times.
+
+The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at random Start phases and at the awkward moments (a Start while busy, at re-arm and held over re-arm, TEST and reset in mid-conversion, a stalled ring, the divider in test mode), and checks every count against the ring edges it saw, both hand-overs' residue windows, and that `fast` rises only at a rising ring edge. The reset test runs conv_ctrl alone in Icarus. The flow bench runs the kit's stock OpenROAD flow on conv_ctrl for sky130hd with `flow/config.mk` and `flow/constraint.sdc`, and times the routed design at the slow and fast Liberty corners on their own, each with its own ring clock period (the ring's f_H at that library's process, supply and temperature, less 10%) and a 5% derate. The flow's own LVS is not used; signoff's checks stand instead.
 
 ## Layout of the project
 
@@ -118,12 +131,14 @@ Longer runs are make targets outside CI, and their results are recorded below: `
 |---|---|
 | spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the digital view of conv_ctrl |
 | layout/ | the ring's klayout.db script, its picture script, and the configuration that extracts it for the build |
+| model/ | the real-number model of the analog blocks around the RTL, and its testbenches: the sweep's, the logic bench, the reset test, calibration and Nutt |
+| flow/ | configuration, SDC and scripts for the stock OpenROAD flow on conv_ctrl |
 | rtl/ | conv_ctrl in SystemVerilog |
-| benches/ | the ring and ring_core decks, the sweep, macro and jitter command benches, and the crossed corners |
-| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, and the Yosys-to-SPICE converter |
+| benches/ | the ring and ring_core decks, the sweep, macro, jitter, logic and flow command benches, the model's records, and the configurations of the runs outside CI |
+| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, the Yosys-to-SPICE converter, the model's block runs and Icarus runs, the records' arithmetic, and the offset sensitivity |
 | scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
 | signoff/ | both configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossed corners, and the layout picture |
+| doc/ | datasheet, design review, design failures, crossed corners, and the pictures |
 | tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
 
 conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the digital view: the RTL synthesized by Yosys onto generic gates and flip-flops (`scripts/synth_gates.tcl`), simulated by XSPICE's own digital models (`kaoringstamp/xspice_logic.py`). Its input loads and output stages are a few kit transistors sized from the kit-cell netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its output delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
