@@ -1,4 +1,6 @@
 # Model records: INL, calibration gate time and Nutt precision
+# Generates doc/inl.png, doc/calibration.png and doc/nutt.png from the tt runs of make inl, make calibration and
+# make nutt; the pictures are committed with this script.
 
 import argparse
 import shutil

@@ -110,3 +110,7 @@ The first model put each ring edge exactly at its target phase when it fired. A 
 Model against transistors at one phase
 --------------------------------------
 At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run, and the row stays open.
+
+Model ran out of memory on long records
+---------------------------------------
+The ring model first waited for its next edge in a fork that a frequency switch disabled. Icarus 13 never frees the threads of a disabled fork, so each ring edge kept about 2.4 kB, and a 1 ms calibration gate grew to about 3.4 GB. The wait is now a delayed assignment of a token, which a switch makes stale. The sweep's 16 conversions, and Nutt and calibration runs with phase noise, give the same output as before.

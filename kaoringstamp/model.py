@@ -41,7 +41,7 @@ def kit_verilog():
 
 def compile_bench(top, extra, parameters, out):
     """Compile a testbench around the model, with its parameters as top-level overrides."""
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o", str(out), "-s", top]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-I", str(ROOT / "model"), "-o", str(out), "-s", top]
     for name, value in parameters.items():
         command.append(f"-P{top}.{name}={value:.12g}")
     command += [str(path) for path in [*kit_verilog(), *SOURCES, *extra]]

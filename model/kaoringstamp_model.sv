@@ -1,37 +1,11 @@
 // kaoringstamp, analog blocks as real-number models around the logic
 `timescale 1ns / 1fs
 
+`include "kaoringstamp_parameters.svh"
+
 module kaoringstamp_model #(
-    // defaults from the sweep's ring block runs at typical, extracted ring
-    parameter real F_HIGH = 0.621981,
-    parameter real F_LOW = 0.266538,
-    parameter real DUTY_HIGH = 0.489675,
-    parameter real DUTY_LOW = 0.495247,
-    parameter real PHASE_START = -0.159363,
-    parameter real STEP_SLOW_0 = 0.213885,
-    parameter real STEP_SLOW_C1 = -0.000104896,
-    parameter real STEP_SLOW_S1 = 0.000611347,
-    parameter real STEP_SLOW_C2 = -5.08377e-06,
-    parameter real STEP_SLOW_S2 = 4.96292e-05,
-    parameter real STEP_FAST_0 = -0.22118,
-    parameter real STEP_FAST_C1 = -1.79789e-05,
-    parameter real STEP_FAST_S1 = 4.08332e-06,
-    parameter real STEP_FAST_C2 = -3.98706e-06,
-    parameter real STEP_FAST_S2 = 1.23452e-05,
-    parameter real NOISE_HIGH = 0.0,
-    parameter real NOISE_LOW = 0.0,
-    parameter int SEED = 1,
-    // clk_ref pin to the logic's clock, rising and falling, ns
-    parameter real REF_DELAY_RISE = 0.141979,
-    parameter real REF_DELAY_FALL = 0.143745,
-    // every logic input's own delay, ns
-    parameter real INPUT_DELAY = 0.01,
-    // logic clock edge to the ramp at fast's cell input, ns, for the switch to slow (from clk_ref)
-    // and back to fast (from ring_clk); the ring's own delay is in its steps
-    parameter real FAST_DELAY = 0.616033,
-    parameter real FAST_DELAY_RISE = 0.619203,
-    parameter real ARM_DELAY = 0.372045,
-    parameter real RUN_DELAY = 0.318322
+    `KAORINGSTAMP_PARAMETERS,
+    parameter int SEED = 1
 ) (
     input  logic       start,
     input  logic       clk_ref,

@@ -1,32 +1,11 @@
 // Conversions of the model at given Start phases
 `timescale 1ns / 1fs
 
+`include "kaoringstamp_parameters.svh"
+
 module sweep_tb #(
-    parameter real F_HIGH = 0.621981,
-    parameter real F_LOW = 0.266538,
-    parameter real DUTY_HIGH = 0.489675,
-    parameter real DUTY_LOW = 0.495247,
-    parameter real PHASE_START = -0.159363,
-    parameter real STEP_SLOW_0 = 0.213885,
-    parameter real STEP_SLOW_C1 = -0.000104896,
-    parameter real STEP_SLOW_S1 = 0.000611347,
-    parameter real STEP_SLOW_C2 = -5.08377e-06,
-    parameter real STEP_SLOW_S2 = 4.96292e-05,
-    parameter real STEP_FAST_0 = -0.22118,
-    parameter real STEP_FAST_C1 = -1.79789e-05,
-    parameter real STEP_FAST_S1 = 4.08332e-06,
-    parameter real STEP_FAST_C2 = -3.98706e-06,
-    parameter real STEP_FAST_S2 = 1.23452e-05,
-    parameter real NOISE_HIGH = 0.0,
-    parameter real NOISE_LOW = 0.0,
-    parameter int SEED = 1,
-    parameter real REF_DELAY_RISE = 0.141979,
-    parameter real REF_DELAY_FALL = 0.143745,
-    parameter real INPUT_DELAY = 0.01,
-    parameter real FAST_DELAY = 0.616033,
-    parameter real FAST_DELAY_RISE = 0.619203,
-    parameter real ARM_DELAY = 0.372045,
-    parameter real RUN_DELAY = 0.318322
+    `KAORINGSTAMP_PARAMETERS,
+    parameter int SEED = 1
 );
 
   localparam real Period = 10.0;
@@ -37,31 +16,8 @@ module sweep_tb #(
   logic count_valid, done, div_out;
 
   kaoringstamp_model #(
-      .F_HIGH(F_HIGH),
-      .F_LOW(F_LOW),
-      .DUTY_HIGH(DUTY_HIGH),
-      .DUTY_LOW(DUTY_LOW),
-      .PHASE_START(PHASE_START),
-      .STEP_SLOW_0(STEP_SLOW_0),
-      .STEP_SLOW_C1(STEP_SLOW_C1),
-      .STEP_SLOW_S1(STEP_SLOW_S1),
-      .STEP_SLOW_C2(STEP_SLOW_C2),
-      .STEP_SLOW_S2(STEP_SLOW_S2),
-      .STEP_FAST_0(STEP_FAST_0),
-      .STEP_FAST_C1(STEP_FAST_C1),
-      .STEP_FAST_S1(STEP_FAST_S1),
-      .STEP_FAST_C2(STEP_FAST_C2),
-      .STEP_FAST_S2(STEP_FAST_S2),
-      .NOISE_HIGH(NOISE_HIGH),
-      .NOISE_LOW(NOISE_LOW),
-      .SEED(SEED),
-      .REF_DELAY_RISE(REF_DELAY_RISE),
-      .REF_DELAY_FALL(REF_DELAY_FALL),
-      .INPUT_DELAY(INPUT_DELAY),
-      .FAST_DELAY(FAST_DELAY),
-      .FAST_DELAY_RISE(FAST_DELAY_RISE),
-      .ARM_DELAY(ARM_DELAY),
-      .RUN_DELAY(RUN_DELAY)
+      `KAORINGSTAMP_OVERRIDES,
+      .SEED(SEED)
   ) u_model (.*);
 
   // 100 MHz reference clock at the pin, rising at whole periods
