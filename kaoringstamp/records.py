@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import decode
+from . import decode, jitter
 
 DIVIDE = 16
 COUNTER_BITS = 16
@@ -44,19 +44,19 @@ def noise_rate(edges, running=1e-9):
     """Rms time jitter in ps that a ring accumulates over running seconds in one mode.
 
     edges: (noise current density A^2/Hz, charging current A) of the mode's falling and rising
-    edge, which share its running time, so each adds S * T / (2 I^2) over half of it.
+    edge, which share its running time, as in the jitter bench's estimate.
     """
     if not edges:
         raise RecordError("no edge given")
-    variance = 0.0
+    modes = []
     for index, edge in enumerate(edges):
         if len(edge) != 2:
             raise RecordError(f"edge {index} needs a noise density and a charging current")
-        density, current = (float(value) for value in edge)
-        if not (math.isfinite(density) and math.isfinite(current)) or density < 0.0 or current == 0.0:
-            raise RecordError(f"edge {index}: noise density {density} and charging current {current} cannot be used")
-        variance += density / (2 * current ** 2) * running / len(edges)
-    return math.sqrt(variance) * 1e12
+        modes.append((running / len(edges), *edge))
+    try:
+        return jitter.accumulated(modes) * 1e12
+    except ValueError as error:
+        raise RecordError(str(error)) from None
 
 
 # Calibration
