@@ -2,6 +2,11 @@
 PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_INPUTS := clk_ref,ring_clk,run,start_level,rst_n,test
+# The timing path from the flag flip-flops to fast runs as kit cells in the digital view, fed by
+# these nets of the digital gates
+PATH_FLOPS := flag_ref,flag_ring
+PATH_FEEDS := test_mode,flag_ref_next,flag_ref_reset_b,flag_ring_next,flag_ring_reset_b
+PATH_PORTS := clk_ref,ring_clk,start_level,$(PATH_FEEDS),fast
 # fast leaves through its named kit cell, which the digital view instantiates itself
 LOGIC_OUTPUTS := clear,count_ring_5,count_ring_4,count_ring_3,count_ring_2,count_ring_1,count_ring_0,count_ref_2,count_ref_1,count_ref_0,count_valid,done,div
 BUILD := build
@@ -9,9 +14,9 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
+.PHONY: all setup conversion gates synth path cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
 
-all: gates synth cells pins layout extract
+all: gates synth path cells pins layout extract
 
 # Digital view of conv_ctrl: generic gates for XSPICE, the named kit cell left outside
 gates: $(BUILD)/spice/conv_ctrl_gates.spice
@@ -21,7 +26,8 @@ $(BUILD)/synth/conv_ctrl_gates.json: rtl/conv_ctrl.sv scripts/synth_gates.tcl
 	yosys -q -l $(BUILD)/synth/conv_ctrl_gates.log -c scripts/synth_gates.tcl -- conv_ctrl $(BUILD)/synth rtl/conv_ctrl.sv
 
 $(BUILD)/spice/conv_ctrl_gates.spice: $(BUILD)/synth/conv_ctrl_gates.json rtl/conv_ctrl.sv kaoringstamp/xspice_logic.py
-	$(PYTHON) -m kaoringstamp.xspice_logic $< --rtl rtl/conv_ctrl.sv --top conv_ctrl --keep sky130_fd_sc_hd__buf_4:A:X --out $@
+	$(PYTHON) -m kaoringstamp.xspice_logic $< --rtl rtl/conv_ctrl.sv --top conv_ctrl --keep sky130_fd_sc_hd__buf_4:A:X \
+		--expose $(PATH_FEEDS) --out $@
 
 # Transistor view of conv_ctrl on sky130_fd_sc_hd cells
 synth: $(BUILD)/spice/conv_ctrl.spice
@@ -33,6 +39,13 @@ $(BUILD)/synth/conv_ctrl.json: rtl/conv_ctrl.sv scripts/synth.tcl
 $(BUILD)/spice/conv_ctrl.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl.sv kaoringstamp/yosys_spice.py
 	$(PYTHON) -m kaoringstamp.yosys_spice $< --rtl rtl/conv_ctrl.sv --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--top conv_ctrl --out $@ --cells $(BUILD)/spice/conv_ctrl_cells.spice
+
+# The timing path to fast, cut from the transistor view for the digital one
+path: $(BUILD)/spice/conv_ctrl_path.spice
+
+$(BUILD)/spice/conv_ctrl_path.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl.sv kaoringstamp/timing_path.py
+	$(PYTHON) -m kaoringstamp.timing_path $< --rtl rtl/conv_ctrl.sv --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+		--top conv_ctrl --output fast --flops $(PATH_FLOPS) --ports $(PATH_PORTS) --out $@
 
 # Ring layout, drawn by a KLayout script
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -68,9 +81,9 @@ $(BUILD)/spice/sky130_fd_sc_hd.spice: $(KIT_HD)/spice/sky130_fd_sc_hd.spice kaor
 # Input loads and output stages of the logic, as a few kit transistors for the digital view and benches
 pins: $(BUILD)/spice/conv_ctrl_pins.spice
 
-$(BUILD)/spice/conv_ctrl_pins.spice: $(BUILD)/spice/conv_ctrl.spice kaoringstamp/pin_loads.py
+$(BUILD)/spice/conv_ctrl_pins.spice: $(BUILD)/spice/conv_ctrl.spice $(BUILD)/spice/conv_ctrl_path.spice kaoringstamp/pin_loads.py
 	$(PYTHON) -m kaoringstamp.pin_loads $< --kit $(BUILD)/spice/conv_ctrl_cells.spice --top conv_ctrl \
-		--inputs $(LOGIC_INPUTS) --outputs $(LOGIC_OUTPUTS) --out $@
+		--inputs $(LOGIC_INPUTS) --outputs $(LOGIC_OUTPUTS) --without $(BUILD)/spice/conv_ctrl_path.spice --out $@
 
 # Python packages
 setup:

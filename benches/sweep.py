@@ -23,6 +23,8 @@ SPAN_PHASE = 2
 SPAN_RISE = 19 * stimulus.T_REF
 SPAN_AFTER_REARM = 10e-9
 SPAN_SAVES = ["xtop.ring_clk", "xtop.clear"]
+# The clock buffers' outputs and fast, for the latency of each conversion's first switches
+LATENCY_SAVES = ["xtop.ref_clk", "xtop.ring_clk", "xtop.fast"]
 
 
 def conversion_control(vdd, start, t_end, span=False):
@@ -47,7 +49,11 @@ def conversion_control(vdd, start, t_end, span=False):
                   f"let t_fall = (time[length(time) - 1] + {SPAN_AFTER_REARM - stimulus.EDGE / 2:g}) * 1e9",
                   "alter vt_fall2 dc = $&t_fall",
                   *stimulus.resume_for(SPAN_AFTER_REARM + 5e-9)]
-    return [*lines, *stimulus.wrdata("waves.txt", stimulus.SAVED + SPAN_SAVES * span)]
+    return [*lines, *stimulus.wrdata("waves.txt", stimulus.SAVED + saves(span))]
+
+
+def saves(span):
+    return list(dict.fromkeys(LATENCY_SAVES + SPAN_SAVES * span))
 
 
 def idle_edges(data, vdd, start):
@@ -141,7 +147,7 @@ def main(argv=None):
             # the control block moves the fall to its place after re-arm
             pulses.append((rise + SPAN_RISE, 1e-3))
         decks[name] = stimulus.deck(f"kaoringstamp sweep, phase {phase}, Start {width * 1e9:g} ns" + ", second Start over re-arm" * span,
-                                    pulses=pulses, grid=grid, t_end=t_end + SPAN_RISE * span, extra_saves=SPAN_SAVES * span,
+                                    pulses=pulses, grid=grid, t_end=t_end + SPAN_RISE * span, extra_saves=saves(span),
                                     control=conversion_control(vdd, rise, t_end, span), max_step=MAX_STEP, **common)
 
     stimulus.prepare(folder, decks)
@@ -156,7 +162,7 @@ def main(argv=None):
             print(line, flush=True)
 
     # Decode each conversion
-    decoded, applied, lengths, idle = [], [], [], None
+    decoded, applied, lengths, idle, switches = [], [], [], None, []
     transistor_errors, model_starts = [], []
     for name, rise in starts.items():
         data = waves.read(folder / name / "waves.txt")
@@ -182,11 +188,21 @@ def main(argv=None):
         transistor_errors.append(instant - start[0])
         model_starts.append(model_start(data, vdd, start[0], name))
         lengths.append(done[0] - start[0])
+        switches.append(waves.first_switches(t, data["v(xtop.ref_clk)"], data["v(xtop.ring_clk)"], data["v(xtop.fast)"],
+                                             vdd / 2, after=start[0]))
+        print(f"{name}: first switch to slow {switches[-1][0] * 1e12:.2f} ps after ref_clk, first back to fast "
+              f"{switches[-1][1] * 1e12:.2f} ps after ring_clk", flush=True)
         print(f"{name}: ring counts {list(record.ring_counts)}, reference counts {list(record.ref_counts)}, "
               f"error before offset removal {(instant - start[0]) * 1e12:.2f} ps", flush=True)
         if name == f"phase{SPAN_PHASE:02d}":
             idle = idle_edges(data, vdd, start[0])
             print(f"{name}: second Start ignored, {idle} ring edges from re-arm to the end of the run", flush=True)
+
+    # Spread of each first switch's latency over the conversions
+    for side, values in zip(("to slow after R_0", "to fast after E_0"), zip(*switches)):
+        values = [value * 1e12 for value in values]
+        print(f"first switch {side}: {min(values):.2f} to {max(values):.2f} ps, spread {max(values) - min(values):.2f} ps "
+              f"over {len(values)} conversions", flush=True)
 
     # The model at the same Start phases
     if not args.no_model:

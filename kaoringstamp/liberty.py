@@ -137,20 +137,14 @@ def nearest(kit_root, process, vdd, temp):
     return min(choices, key=lambda entry: (abs(entry[1] - vdd), abs(entry[2] - temp)))[3]
 
 
-# The cells from a clock pin to the input of the named cell that drives fast, as synthesized:
-# a flag flip-flop, the XOR of the two flags, and the test-mode gate (cell, input, output)
-FAST_PATH = [("sky130_fd_sc_hd__dfrtp_1", "CLK", "Q"), ("sky130_fd_sc_hd__xor2_1", "A", "X"),
-             ("sky130_fd_sc_hd__o21ai_0", "A2", "Y")]
-FAST_CELL = ("sky130_fd_sc_hd__buf_4", "A")
+# The logic's outputs move a flip-flop's clock to output after their clock edge, loaded by one gate
+FLOP = ("sky130_fd_sc_hd__dfrtp_1", "CLK", "Q")
+FLOP_LOAD = ("sky130_fd_sc_hd__xor2_1", "A")
 CLOCK_SLEW = 0.1
 
 
 def digital_delays(kit_root, process, vdd, temp):
-    """Clock-to-output delay of the logic's flip-flops, and the delay of the gates on to fast's cell, in s.
-
-    Each cell is taken at a 100 ps input slew, loaded by the input pin of the next cell.
-    """
+    """Clock-to-output delay in s of the logic's flip-flops at a 100 ps clock slew, and the Liberty's name."""
     library = Library(nearest(kit_root, process, vdd, temp))
-    loads = [library.capacitance(cell, pin) for cell, pin, _ in FAST_PATH[1:]] + [library.capacitance(*FAST_CELL)]
-    delays = [library.delay(cell, output, pin, CLOCK_SLEW, load) for (cell, pin, output), load in zip(FAST_PATH, loads)]
-    return delays[0] * 1e-9, sum(delays[1:]) * 1e-9, library.path.name
+    cell, clock, output = FLOP
+    return library.delay(cell, output, clock, CLOCK_SLEW, library.capacitance(*FLOP_LOAD)) * 1e-9, library.path.name

@@ -1,31 +1,31 @@
 # Ring block runs and the model's parameters
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import stimulus, waves
 
 STAGES = 15
-# Round trips fast-slow-fast in each run, and runs; the switches to slow spread over one pair
-# of stage transits, where the ring's pattern repeats
+# Round trips fast-slow-fast in each run, and runs. The switches to slow spread over one pair
+# of stage transits, where the ring's pattern repeats, with the flags rising on even trips and
+# falling on odd ones, each parity at every other sixteenth.
 TRIPS = 4
 RUNS = 4
-# The digital view's bridge ramps fast's cell input in 60 ps
-BRIDGE_RAMP = 60e-12
 # Inputs of the digital view reach its gates 10 ps after the crossing
 INPUT_DELAY = 10e-12
-# A flip-flop and four 1 ps gates lie between a clock edge and fast's output delay
-GATE_DELAY = 6e-12
 # The Start comes 6 ns after clear falls. The receiver's pass gate is still settling 1 ns after
 # clear, and a Start then starts the ring 0.8 ps later than a settled one at typical.
 START = 7e-9
 START_WIDTH = 1e-9
 CLEAR_FALL = 1e-9
 # A conversion holds the ring slow for half a reference period, then up to a falling and a
-# rising ring edge
+# rising ring edge. The reference clock's pulse of each trip is high that long.
 SLOW_HOLD = 5.5e-9
+# The reference edge of a trip comes a ring period or more after the ring edge it is set from,
+# because the control block can only schedule it ahead
+PERIODS_AHEAD = 1.0
 # Edges this soon after the Start or a switch to fast are left out of the phase fits. After a
 # switch to slow the ring's phase still creeps by about 0.003 periods at 1.7 ns and is settled
 # by 5 ns at typical, where a conversion chooses its E_i, so slow edges count from 3 ns.
@@ -33,24 +33,26 @@ SETTLE = 1e-9
 SLOW_SETTLE = 3e-9
 FAST_EDGES = 3
 T_END = 400e-9
-SAVES = ["start", "clk_ref", "ref_clk", "run", "ring_clk", "fast_in", "fast", "xstart_rx.armed", "probe_ref", "probe_ring"]
+SAVES = ["start", "clk_ref", "ref_clk", "run", "ring_clk", "fast", "xstart_rx.armed"]
 HARMONICS = 2
 NAMES = ["0", "C1", "S1", "C2", "S2"]
+PATH_PORTS = "ref_clk ring_clk start_level test_mode flag_ref_next flag_ref_reset_b flag_ring_next flag_ring_reset_b fast"
 
 
-def fast_delay(delays):
-    """Logic clock edge, as the logic sees it, to the ramp at fast's cell input, in seconds."""
-    logic_delay, fast_gate_delay = delays
-    return GATE_DELAY + logic_delay + fast_gate_delay
-
-
-def fractions(run):
-    """Where the switches to slow of one run fall, as fractions of a pair of stage transits."""
-    return [(run + RUNS * trip) / (RUNS * TRIPS) for trip in range(TRIPS)]
+def fraction(run, trip):
+    """Where a switch to slow is aimed, as a fraction of a pair of stage transits."""
+    return (2 * (run + RUNS * (trip // 2)) + trip % 2) / (RUNS * TRIPS)
 
 
 def _ramp(node, edge):
     return f"min(max((time - v({node}) * 1e-9) / {edge:g}, 0), 1)"
+
+
+def _steps(name, vdd, count, edge):
+    """A B source that rises at odd-numbered times and falls at even ones, each time a dc source."""
+    terms = "0" + "".join(f" {'+' if index % 2 == 0 else '-'} {_ramp(f't_{name}{index}', edge)}" for index in range(count))
+    sources = [f"vt_{name}{index} t_{name}{index} 0 dc 1e6" for index in range(count)]
+    return [*sources, f"b{name} {name} 0 v = {vdd:g} * ({terms})"]
 
 
 def _wait_edge(half, rising=True):
@@ -61,33 +63,40 @@ def _wait_edge(half, rising=True):
 
 
 def control(vdd, delays, run):
-    """Round trips as a conversion makes them: slow from an instant set against the ring's phase,
-    back to fast at a rising ring edge plus the logic's delay."""
+    """Round trips as a conversion makes them, through the path's own cells: flag_ref toggles at a
+    reference edge set against the ring's phase, and flag_ring follows it at the rising ring edge
+    after the falling one that samples it."""
     half = vdd / 2
-    rise_delay = INPUT_DELAY + fast_delay(delays)
+    logic_delay, = delays
     lines = stimulus.run_until(START + SETTLE)
-    for fraction in fractions(run):
-        lines += [f"* switch to slow at {fraction:.4f} of a pair of stage transits",
+    for trip in range(TRIPS):
+        aim = fraction(run, trip)
+        lines += [f"* trip {trip}: flags {'rise' if trip % 2 == 0 else 'fall'}, switch to slow aimed at {aim:.4f} "
+                  "of a pair of stage transits",
+                  "let d_ns = time[length(time) - 1] * 1e9",
+                  f"alter vt_flag_ref_next{trip} dc = $&d_ns",
                   *(_wait_edge(half) * (FAST_EDGES - 1)),
                   "let t_last = t_edge",
                   *_wait_edge(half),
-                  f"let t_slow = t_edge + (0.3 + {fraction:.6f} / {STAGES}) * (t_edge - t_last)",
-                  "let slow_ns = t_slow * 1e9",
-                  "alter vt_slow dc = $&slow_ns",
-                  "alter vt_fast dc = 1e6",
-                  f"let t_hold = t_slow + {SLOW_HOLD:g}",
+                  f"let t_clock = t_edge + ({PERIODS_AHEAD:g} + {aim:.6f} / {STAGES}) * (t_edge - t_last)",
+                  "let up_ns = t_clock * 1e9",
+                  f"let down_ns = (t_clock + {SLOW_HOLD:g}) * 1e9",
+                  f"alter vt_clock{2 * trip} dc = $&up_ns",
+                  f"alter vt_clock{2 * trip + 1} dc = $&down_ns",
+                  f"let t_hold = t_clock + {SLOW_HOLD + stimulus.EDGE:g}",
                   *stimulus.resume_until("time > $&t_hold"),
                   *_wait_edge(half, rising=False),
-                  *_wait_edge(half),
-                  f"let fast_ns = (t_edge + {rise_delay:g}) * 1e9",
-                  "alter vt_fast dc = $&fast_ns"]
+                  f"let ring_ns = (t_edge + {logic_delay:g}) * 1e9",
+                  f"alter vt_flag_ring_next{trip} dc = $&ring_ns",
+                  *_wait_edge(half)]
     lines += [*(_wait_edge(half) * (FAST_EDGES + 1)), *stimulus.resume_for(0.5e-9)]
     return [*lines, *stimulus.wrdata("waves.txt", SAVES)]
 
 
 def deck(header, netlist, vdd, delays, run, max_step=10e-12):
-    """The ring, its receiver and buffers and the reference buffer, loaded as in the macro, with
-    fast driven through the logic's named cell from the digital view's ramp."""
+    """The ring, its receiver and buffers, the reference buffer and the logic's timing path as
+    kit cells, loaded as in the macro, with the path's inputs and the reference clock set by
+    the control block."""
     edge = stimulus.EDGE
     lines = [
         f"* kaoringstamp ring block run {run}, round trips for the model",
@@ -95,28 +104,29 @@ def deck(header, netlist, vdd, delays, run, max_step=10e-12):
         f'.include "{netlist}"',
         f'.include "{stimulus.KIT_CELLS}"',
         f'.include "{stimulus.PINS_FILE}"',
+        f'.include "{stimulus.PATH_FILE}"',
         "",
         "* Supply through 1 Ohm",
         f"vsupply supply 0 {vdd:g}",
         "rsupply supply vdd 1",
         "",
-        "* Start through 1 kOhm, reference clock through 200 Ohm, 100 ps edges",
+        "* Start through 1 kOhm, reference clock pulses through 200 Ohm, 100 ps edges",
         f"vstart start_source 0 pwl(0 0 {START - edge / 2:g} 0 {START + edge / 2:g} {vdd:g} "
         f"{START + START_WIDTH - edge / 2:g} {vdd:g} {START + START_WIDTH + edge / 2:g} 0)",
         "rstart start_source start 1k",
-        # the conversions' own clock source, so that ref_buf sees the same edges
-        stimulus.clock_source(START, T_END).replace("{vdd}", f"{vdd:g}"),
-        "rclk clk_source clk_ref 200",
+        *_steps("clock", vdd, 2 * TRIPS, edge),
+        "rclk clock clk_ref 200",
         "",
         "* clear high for the first nanosecond, through a kit cell",
         f"vclear clear_source 0 pwl(0 {vdd:g} {CLEAR_FALL:g} {vdd:g} {CLEAR_FALL + edge:g} 0)",
         "xclear clear_source 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2",
         "",
-        "* fast from the bridge's ramp; the control block moves each switch to its place",
-        "vt_slow t_slow 0 dc 1e6",
-        "vt_fast t_fast 0 dc 1e6",
-        f"bfast fast_in 0 v = {vdd:g} * (1 - {_ramp('t_slow', BRIDGE_RAMP)} + {_ramp('t_fast', BRIDGE_RAMP)})",
-        "xfast_driver fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_4",
+        "* The path's inputs, each settled half a period or more before its clock as in a conversion",
+        f"vreset reset_b 0 pwl(0 0 {CLEAR_FALL:g} 0 {CLEAR_FALL + edge:g} {vdd:g})",
+        "vtest_mode test_mode 0 0",
+        *_steps("flag_ref_next", vdd, TRIPS, edge),
+        *_steps("flag_ring_next", vdd, TRIPS, edge),
+        "xpath ref_clk ring_clk start_level test_mode flag_ref_next reset_b flag_ring_next reset_b fast vdd 0 conv_ctrl_path",
         "",
         "* Blocks as the top level wires them",
         "xstart_rx start clear start_fast run start_level vdd 0 start_rx",
@@ -125,7 +135,7 @@ def deck(header, netlist, vdd, delays, run, max_step=10e-12):
         "xring_dummy tapb ring_dummy vdd 0 ring_buf",
         "xref_buf clk_ref ref_clk vdd 0 ref_buf",
         "",
-        "* The logic's inputs and the top level's wires",
+        "* The logic's other inputs and the top level's wires",
         "xload_clk_ref ref_clk vdd 0 conv_ctrl_load_clk_ref",
         "xload_ring_clk ring_clk vdd 0 conv_ctrl_load_ring_clk",
         "xload_run run vdd 0 conv_ctrl_load_run",
@@ -138,16 +148,6 @@ def deck(header, netlist, vdd, delays, run, max_step=10e-12):
         "cw_run run 0 5f",
         "cw_start_fast start_fast 0 3f",
         "cw_start_level start_level 0 5f",
-        "",
-        "* The digital view's path from each clock to fast's cell, as a probe that drives nothing.",
-        "* Its bridge sees a crossing only at a time point, so the path's mean delay is measured here.",
-        "aprobe_in [ref_clk ring_clk] [d_probe_ref d_probe_ring] probe_bridge_in",
-        "aprobe_ref d_probe_ref d_probe_ref_late probe_delay",
-        "aprobe_ring d_probe_ring d_probe_ring_late probe_delay",
-        "aprobe_out [d_probe_ref_late d_probe_ring_late] [probe_ref probe_ring] probe_bridge_out",
-        f".model probe_bridge_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g})",
-        f".model probe_delay d_buffer(rise_delay={fast_delay(delays):.6g} fall_delay={fast_delay(delays):.6g} input_load=0)",
-        f".model probe_bridge_out dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise={BRIDGE_RAMP:g} t_fall={BRIDGE_RAMP:g})",
         "",
         f".save {' '.join(f'v({node})' for node in SAVES)}",
         ".options klu",
@@ -163,7 +163,8 @@ def deck(header, netlist, vdd, delays, run, max_step=10e-12):
 
 @dataclass
 class RunEdges:
-    """Crossings of one block run, in seconds."""
+    """Crossings of one block run, in seconds. The path's latencies are one a trip, from the
+    clock buffer's rising output to the fast pin."""
     start: float
     rising: np.ndarray
     falling: np.ndarray
@@ -173,8 +174,8 @@ class RunEdges:
     ref_delay_fall: float
     run_delay: float
     arm_delay: float
-    fast_delay_fall: float
-    fast_delay_rise: float
+    slow_latency: np.ndarray
+    fast_latency: np.ndarray
 
 
 def read_run(path, vdd):
@@ -183,35 +184,26 @@ def read_run(path, vdd):
     half = vdd / 2
 
     def cross(node, direction):
-        return waves.crossings(t, data[f"v({node})"], half, direction)
+        found = waves.crossings(t, data[f"v({node})"], half, direction)
+        # the supply comes up from zero, so read only what follows the reset
+        return found[found > CLEAR_FALL]
 
     start = cross("start", "rise")
     if len(start) != 1:
         raise ValueError(f"{path}: the Start pin rose {len(start)} times, once was applied")
-    # the bridge's ramp crosses half supply halfway through
-    to_slow = cross("fast_in", "fall") - BRIDGE_RAMP / 2
-    to_fast = cross("fast_in", "rise") - BRIDGE_RAMP / 2
-    if len(to_slow) == 0 or len(to_slow) != len(to_fast) or np.any(to_fast <= to_slow):
-        raise ValueError(f"{path}: {len(to_slow)} switches to slow and {len(to_fast)} back, not in pairs")
+    to_slow, to_fast = cross("fast", "fall"), cross("fast", "rise")
+    if len(to_slow) != TRIPS or len(to_fast) != TRIPS or np.any(to_fast <= to_slow):
+        raise ValueError(f"{path}: {len(to_slow)} switches to slow and {len(to_fast)} back, {TRIPS} pairs were set")
     rising, falling = cross("ring_clk", "rise"), cross("ring_clk", "fall")
-    # ref_buf's delays from the regular clock's edges, past the wake pulses
+    reference = cross("ref_clk", "rise")
     clock_rise, clock_fall = cross("clk_ref", "rise"), cross("clk_ref", "fall")
     return RunEdges(float(start[0]), rising[rising > start[0]], falling[falling > start[0]], to_slow, to_fast,
-                    _delay(clock_rise[clock_rise > stimulus.GRID_FROM], cross("ref_clk", "rise"), path, "ref_buf rising"),
-                    _delay(clock_fall[clock_fall > stimulus.GRID_FROM], cross("ref_clk", "fall"), path, "ref_buf falling"),
+                    _delay(clock_rise, reference, path, "ref_buf rising"),
+                    _delay(clock_fall, cross("ref_clk", "fall"), path, "ref_buf falling"),
                     _delay(start, cross("run", "rise"), path, "run"),
                     _delay(np.array([CLEAR_FALL + stimulus.EDGE / 2]), cross("xstart_rx.armed", "rise"), path, "arming"),
-                    # each clock's rising crossing to the start of the bridge's ramp, less the input delay
-                    _delay(_logic_clock(clock_rise, cross("ref_clk", "rise")), cross("probe_ref", "rise"), path,
-                           "probe of the reference path") - BRIDGE_RAMP / 2,
-                    _delay(cross("ring_clk", "rise"), cross("probe_ring", "rise"), path, "probe of the ring path") - BRIDGE_RAMP / 2)
-
-
-def _logic_clock(pin, clock):
-    """ref_buf's rising output crossings that follow the regular clock's pin edges."""
-    pin = pin[pin > stimulus.GRID_FROM]
-    following = [clock[clock > edge][0] for edge in pin if np.any(clock > edge)]
-    return np.array(following)
+                    waves.delays_from_last(reference, to_slow),
+                    waves.delays_from_last(rising, to_fast))
 
 
 def _delay(causes, effects, path, name):
@@ -247,6 +239,7 @@ class Trips:
     phase_start: list
     duty_high: list
     duty_low: list
+    latency: dict = field(default_factory=dict)
 
 
 def trips(run, f_high, f_low, found=None):
@@ -315,7 +308,22 @@ def harmonics(coefficients, theta):
     return _design(np.asarray(theta, dtype=float)) @ np.asarray(coefficients)
 
 
-def parameters(runs, f_high, f_low, delays):
+def latencies(runs, spread=None):
+    """The path's mean latency in ns for each side and parity: the flags rise on even trips.
+    Each parity's latencies in s go into spread, where one is given."""
+    found = {}
+    for side, name in (("slow", "SLOW"), ("fast", "FAST")):
+        for parity, flag in ((0, "RISE"), (1, "FALL")):
+            values = np.concatenate([getattr(run, f"{side}_latency")[parity::2] for run in runs])
+            if len(values) == 0:
+                raise ValueError(f"no switch to {side} with the flag {flag.lower()}ing")
+            found[f"{name}_DELAY_FLAG_{flag}"] = float(np.mean(values)) * 1e9
+            if spread is not None:
+                spread[f"{name}_DELAY_FLAG_{flag}"] = values
+    return found
+
+
+def parameters(runs, f_high, f_low):
     """The model's parameters, in ns and GHz, from the block runs and the held-ring calibration."""
     found = Trips([], [], [], [], [], [])
     for run in runs:
@@ -331,8 +339,7 @@ def parameters(runs, f_high, f_low, delays):
         "REF_DELAY_RISE": float(np.mean([run.ref_delay_rise for run in runs])) * 1e9,
         "REF_DELAY_FALL": float(np.mean([run.ref_delay_fall for run in runs])) * 1e9,
         "INPUT_DELAY": INPUT_DELAY * 1e9,
-        "FAST_DELAY": (float(np.mean([run.fast_delay_fall for run in runs])) - INPUT_DELAY) * 1e9,
-        "FAST_DELAY_RISE": (float(np.mean([run.fast_delay_rise for run in runs])) - INPUT_DELAY) * 1e9,
+        **latencies(runs, found.latency),
         "ARM_DELAY": float(np.mean([run.arm_delay for run in runs])) * 1e9,
         "RUN_DELAY": float(np.mean([run.run_delay for run in runs])) * 1e9,
     }
@@ -356,7 +363,7 @@ def decks(common, max_step=10e-12):
 def from_folder(folder, common, f_high, f_low):
     """The model's parameters from the block runs written in folder."""
     runs = [read_run(folder / f"block{run}" / "waves.txt", common["vdd"]) for run in range(RUNS)]
-    return parameters(runs, f_high, f_low, common["delays"])
+    return parameters(runs, f_high, f_low)
 
 
 def report(values, found, residual):
@@ -367,4 +374,7 @@ def report(values, found, residual):
         steps = np.asarray(steps) / frequency * 1e3
         lines.append(f"phase step at the switch to {mode}: {steps.min():.2f} to {steps.max():.2f} ps of fast running "
                      f"over {len(steps)} switches, fit within {worst / frequency * 1e3:.2f} ps")
+    for name, values in found.latency.items():
+        lines.append(f"path latency {name}: {values.min() * 1e12:.2f} to {values.max() * 1e12:.2f} ps "
+                     f"over {len(values)} switches")
     return lines

@@ -51,7 +51,7 @@ def devices(cell):
 
 
 def top_instances(text, top):
-    """Ports of the top subcircuit and its instances as (cell, nodes)."""
+    """Ports of the top subcircuit and its instances as (name, cell, nodes)."""
     ports, instances, inside = None, [], False
     for words in _statements(text):
         keyword = words[0].lower()
@@ -60,7 +60,7 @@ def top_instances(text, top):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("x"):
-            instances.append((words[-1], words[1:-1]))
+            instances.append((words[0], words[-1], words[1:-1]))
         elif inside:
             raise ConversionError(f"{top} holds {words[0]}, only cell instances are expected")
     if ports is None:
@@ -68,13 +68,21 @@ def top_instances(text, top):
     return ports, instances
 
 
-def pin_devices(netlist, kit, top, inputs, outputs):
+def pin_devices(netlist, kit, top, inputs, outputs, without=()):
     """Gate width on each input, and output-stage width on each output, by polarity, in um.
 
     An input carries every gate that it reaches inside the cells. An output carries the
     transistors of the one cell pin that drives it whose drain or source is on that pin.
+    Instances named in without are simulated as cells of their own and load nothing here; an
+    input that then reaches no gate gets an empty load.
     """
     ports, instances = top_instances(netlist, top)
+    named = {name: cell for name, cell, _ in instances}
+    for name, cell in without:
+        if named.get(name) != cell:
+            raise ConversionError(f"{top} holds no {cell} named {name}")
+    left_out = {name for name, _ in without}
+    instances = [(cell, nodes) for name, cell, nodes in instances if name not in left_out]
     for name in [*inputs, *outputs]:
         if name not in ports:
             raise ConversionError(f"{top} has no port {name}")
@@ -103,7 +111,7 @@ def pin_devices(netlist, kit, top, inputs, outputs):
                         stage[device[3]] += device[4]
                     stages[node].append((cell_name, pin, stage))
     for name, gate in gates.items():
-        if not gate:
+        if not gate and not left_out:
             raise ConversionError(f"input {name} reaches no transistor gate")
     found = {}
     for name, drivers in stages.items():
@@ -148,11 +156,15 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--inputs", required=True, help="comma-separated input ports")
     parser.add_argument("--outputs", required=True, help="comma-separated output ports")
+    parser.add_argument("--without", type=Path, help="a subcircuit whose instances are left out of the loads")
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
+        without = []
+        if args.without:
+            without = [(name, cell) for name, cell, _ in top_instances(args.without.read_text(), f"{args.top}_path")[1]]
         gates, stages = pin_devices(args.netlist.read_text(), read_kit(args.kit), args.top,
-                                    args.inputs.split(","), args.outputs.split(","))
+                                    args.inputs.split(","), args.outputs.split(","), without)
     except (ConversionError, OSError) as error:
         print(f"pin_loads: error: {error}", file=sys.stderr)
         return 1

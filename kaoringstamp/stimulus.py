@@ -14,6 +14,7 @@ VIEWS = {
 }
 PINS_FILE = ROOT / "build/spice/conv_ctrl_pins.spice"
 GATES_FILE = ROOT / "build/spice/conv_ctrl_gates.spice"
+PATH_FILE = ROOT / "build/spice/conv_ctrl_path.spice"
 
 T_REF = 10e-9
 EDGE = 100e-12
@@ -76,7 +77,7 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
 
     pulses: Start pulses as (rise, fall) times of the source ramps' midpoints, in seconds.
     grid: the midpoint of one rising edge of the 100 MHz clock that follows the wake pulses.
-    delays: the digital view's clock-to-output delay and fast's further gate delay, in seconds.
+    delays: the digital view's clock-to-output delay, in seconds, as a one-element tuple.
     The source nodes t_rise<k> and t_fall<k> hold these times in ns, so a control block
     can move a pulse with alter while a run is stopped.
     test: (on, off) times of the TEST pin, or None.
@@ -99,7 +100,7 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
         f'.include "{ROOT / "spice/kaoringstamp.spice"}"',
         f'.include "{VIEWS[view]}"',
         *([f'.include "{PINS_FILE}"', f'.include "{GATES_FILE}"',
-           f".param logic_delay={delays[0]:.4g} fast_gate_delay={delays[1]:.4g}"] if view == "digital" else []),
+           f'.include "{PATH_FILE}"', f".param logic_delay={delays[0]:.4g}"] if view == "digital" else []),
         "",
         "* Supply through 1 Ohm; the loads on the pins have their own",
         "vsupply supply 0 {vdd}",
@@ -178,7 +179,7 @@ def wrdata(path, nodes, currents=()):
 
 def prepare(folder, names):
     """Worker folders, once the built views of the logic are there."""
-    for built in (PINS_FILE, GATES_FILE):
+    for built in (PINS_FILE, GATES_FILE, PATH_FILE):
         if not built.is_file():
             raise FileNotFoundError(f"{built} is missing; run make")
     for name in names:
@@ -190,11 +191,10 @@ def bench_setting(view):
     vdd = float(os.environ["SIGNOFF_VDD"])
     common = dict(view=view, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd)
     if view == "digital":
-        *delays, source = liberty.digital_delays(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"], vdd,
+        delay, source = liberty.digital_delays(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"], vdd,
                                                float(os.environ["SIGNOFF_TEMP"]))
-        print(f"digital view delays from {source}: clock to output {delays[0] * 1e12:.0f} ps, "
-              f"gates to fast's cell {delays[1] * 1e12:.0f} ps", flush=True)
-        common["delays"] = tuple(delays)
+        print(f"digital view delays from {source}: clock to output {delay * 1e12:.0f} ps", flush=True)
+        common["delays"] = (delay,)
     return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]) / "runs", common
 
 

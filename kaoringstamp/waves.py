@@ -115,6 +115,36 @@ def crossings(time, values, level, edge="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def delays_from_last(causes, effects):
+    """Delay of each effect from the latest cause before it, in the time unit of both."""
+    causes, effects = np.asarray(causes, dtype=float), np.asarray(effects, dtype=float)
+    if np.any(np.diff(causes) < 0):
+        raise ValueError("the causes are not in time order")
+    found = np.searchsorted(causes, effects, side="left") - 1
+    if np.any(found < 0):
+        raise ValueError(f"an effect at {effects[found < 0][0]:g} has no cause before it")
+    return effects - causes[found]
+
+
+def first_switches(time, ref_clk, ring_clk, fast, level, after):
+    """Delays of a conversion's first switch to slow and first switch back, in s.
+
+    The first fall of fast after a time is timed from the latest rising ref_clk crossing before
+    it, and the first rise after that fall from the latest rising ring_clk crossing before it.
+    """
+    falls = crossings(time, fast, level, "fall")
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise ValueError("fast never fell")
+    rises = crossings(time, fast, level, "rise")
+    rises = rises[rises > falls[0]]
+    if len(rises) == 0:
+        raise ValueError("fast never rose after its first fall")
+    to_slow = delays_from_last(crossings(time, ref_clk, level, "rise"), falls[:1])[0]
+    to_fast = delays_from_last(crossings(time, ring_clk, level, "rise"), rises[:1])[0]
+    return float(to_slow), float(to_fast)
+
+
 def sample(time, values, at_times, level, margin=0.0, net="net"):
     """Logic levels (0 or 1) of a net at the given times.
 

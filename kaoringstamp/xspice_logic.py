@@ -24,11 +24,45 @@ MODELS = """.model logic_gate_and d_and(rise_delay=1p fall_delay=1p input_load=0
 .model logic_gate_high d_pullup(load=0)"""
 
 
-def convert(module, top, header, kept):
+def exposed_nets(module, names):
+    """Inner nets for the outside, by role: NAME_next and NAME_reset_b are the D input and the
+    low-active reset of the flip-flop that holds the public net NAME, and any other role is a
+    public net itself. Returns (role, bit, inverted) in the order given."""
+    cells = module.get("cells", {}).values()
+    found = []
+    for role in names:
+        suffix = next((end for end in ("_next", "_reset_b") if role.endswith(end)), None)
+        if suffix is None:
+            found.append((role, named_bit(module, role), False))
+            continue
+        base = role[:-len(suffix)]
+        bit = named_bit(module, base)
+        flops = [cell for cell in cells if cell["type"] in FLOPS and cell["connections"]["Q"] == [bit]]
+        if len(flops) != 1:
+            raise ConversionError(f"{role}: {len(flops)} flip-flops hold {base}, one is expected")
+        clock, polarity, value = FLOPS[flops[0]["type"]]
+        if clock != "P" or value != "0":
+            raise ConversionError(f"{role}: {base} is a {flops[0]['type']}, not a rising-edge flip-flop reset to 0")
+        if suffix == "_next":
+            found.append((role, flops[0]["connections"]["D"][0], False))
+        else:
+            found.append((role, flops[0]["connections"]["R"][0], polarity == "P"))
+    return found
+
+
+def named_bit(module, name):
+    net = module.get("netnames", {}).get(name)
+    if net is None or net.get("hide_name") or len(net["bits"]) != 1:
+        raise ConversionError(f"no public one-bit net {name}")
+    return net["bits"][0]
+
+
+def convert(module, top, header, kept, exposed=()):
     """XSPICE subcircuit text of a module on Yosys's internal gates.
 
     kept names the kit cell that stays outside the subcircuit, with its input and output pins:
     the port that the cell drives is driven here by the net on the cell's input.
+    exposed names inner nets that become output ports after the module's own (see exposed_nets).
     Every gate and flip-flop switches within 1 ps, so that the logic's own delay can be
     added at its outputs.
     """
@@ -101,8 +135,12 @@ def convert(module, top, header, kept):
         if source not in outputs_of_cells and source != "1":
             raise ConversionError(f"output {port} has no driver")
         outputs.append((port, net(source)))
+    for role, bit, inverted in exposed_nets(module, exposed):
+        if isinstance(bit, str):
+            raise ConversionError(f"{role} is the constant {bit}")
+        outputs.append((role, invert(net(bit)) if inverted else net(bit)))
     lines += [f"abuffer_{port} {node} {port} logic_gate_buffer" for port, node in outputs]
-    subckt = f".subckt {top}_gates {' '.join(port for port, _, _ in ports)}"
+    subckt = f".subckt {top}_gates {' '.join([*(port for port, _, _ in ports), *exposed])}"
     models = MODELS + "\n.model logic_gate_buffer d_buffer(rise_delay=1p fall_delay=1p input_load=0)"
     return "\n".join([subckt, *lines, models, f".ends {top}_gates", ""])
 
@@ -114,6 +152,7 @@ def main(argv=None):
     parser.add_argument("--rtl", required=True, help="RTL source with the top module header, for the port order")
     parser.add_argument("--top", required=True)
     parser.add_argument("--keep", required=True, help="kit cell kept outside, as NAME:INPUT:OUTPUT")
+    parser.add_argument("--expose", default="", help="comma-separated inner nets to add as output ports (see exposed_nets)")
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
@@ -121,7 +160,8 @@ def main(argv=None):
         if len(kept) != 3:
             raise ConversionError(f"--keep {args.keep!r} is not NAME:INPUT:OUTPUT")
         module, _ = read_netlist(args.netlist, args.top)
-        text = convert(module, args.top, header_ports(args.rtl, args.top), kept)
+        exposed = [name for name in args.expose.split(",") if name]
+        text = convert(module, args.top, header_ports(args.rtl, args.top), kept, exposed)
     except (ConversionError, KeyError) as error:
         print(f"xspice_logic: error: {error}", file=sys.stderr)
         return 1

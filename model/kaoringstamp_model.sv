@@ -71,10 +71,12 @@ module kaoringstamp_model #(
       .div        (div)
   );
 
-  // fast through the logic's output cell and the ring's line drivers
+  // fast through the path's kit cells, from the clock buffer's output to the fast pin. The
+  // latency follows the flag that moved, rising or falling, because the flip-flop's two edges
+  // and the XOR's two arcs differ. The logic sees each clock INPUT_DELAY after the buffer.
   always @(fast)
-    if (fast) fast_line <= #(FAST_DELAY_RISE) 1'b1;
-    else fast_line <= #(FAST_DELAY) fast;
+    if (fast) fast_line <= #((u_logic.flag_ring ? FAST_DELAY_FLAG_RISE : FAST_DELAY_FLAG_FALL) - INPUT_DELAY) 1'b1;
+    else fast_line <= #((u_logic.flag_ref ? SLOW_DELAY_FLAG_RISE : SLOW_DELAY_FLAG_FALL) - INPUT_DELAY) 1'b0;
 
   assign div_out = div;
 

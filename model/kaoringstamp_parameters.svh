@@ -13,9 +13,10 @@
 //   NOISE_HIGH, NOISE_LOW  rms time jitter the ring accumulates over 1 ns of running, ps
 //   REF_DELAY_RISE/FALL    clk_ref pin to the logic's clock, ns
 //   INPUT_DELAY            every logic input's own delay, ns
-//   FAST_DELAY, FAST_DELAY_RISE  logic clock edge to the ramp at fast's cell input, ns, for
-//                          the switch to slow (from clk_ref) and back to fast (from ring_clk);
-//                          the ring's own delay is in its steps
+//   SLOW_DELAY_FLAG_RISE/FALL  ref_buf's output to the fast pin's fall, ns, with flag_ref
+//                          rising or falling; the ring's own delay is in its steps
+//   FAST_DELAY_FLAG_RISE/FALL  ring_buf's output to the fast pin's rise, ns, with flag_ring
+//                          rising or falling
 //   ARM_DELAY, RUN_DELAY   clear and Start low to armed, and Start pin to run, ns
 `ifndef KAORINGSTAMP_PARAMETERS_SVH
 `define KAORINGSTAMP_PARAMETERS_SVH
@@ -41,8 +42,10 @@
     parameter real REF_DELAY_RISE = 0.141979, \
     parameter real REF_DELAY_FALL = 0.143745, \
     parameter real INPUT_DELAY = 0.01, \
-    parameter real FAST_DELAY = 0.616033, \
-    parameter real FAST_DELAY_RISE = 0.619203, \
+    parameter real SLOW_DELAY_FLAG_RISE = 0.6, \
+    parameter real SLOW_DELAY_FLAG_FALL = 0.6, \
+    parameter real FAST_DELAY_FLAG_RISE = 0.6, \
+    parameter real FAST_DELAY_FLAG_FALL = 0.6, \
     parameter real ARM_DELAY = 0.372045, \
     parameter real RUN_DELAY = 0.318322
 
@@ -67,8 +70,10 @@
     .REF_DELAY_RISE(REF_DELAY_RISE), \
     .REF_DELAY_FALL(REF_DELAY_FALL), \
     .INPUT_DELAY(INPUT_DELAY), \
-    .FAST_DELAY(FAST_DELAY), \
-    .FAST_DELAY_RISE(FAST_DELAY_RISE), \
+    .SLOW_DELAY_FLAG_RISE(SLOW_DELAY_FLAG_RISE), \
+    .SLOW_DELAY_FLAG_FALL(SLOW_DELAY_FLAG_FALL), \
+    .FAST_DELAY_FLAG_RISE(FAST_DELAY_FLAG_RISE), \
+    .FAST_DELAY_FLAG_FALL(FAST_DELAY_FLAG_FALL), \
     .ARM_DELAY(ARM_DELAY), \
     .RUN_DELAY(RUN_DELAY)
 

@@ -47,9 +47,10 @@ module logic_tb;
     f_low = u_model.F_LOW;
     duty_low = u_model.DUTY_LOW;
     arm_delay = u_model.ARM_DELAY;
-    // Start pin to the ring's fast line in test mode, falling and rising
-    line_delay = u_model.INPUT_DELAY + u_model.FAST_DELAY;
-    line_delay_rise = u_model.INPUT_DELAY + u_model.FAST_DELAY_RISE;
+    // Start pin to the ring's fast line in test mode, falling and rising; test mode leaves
+    // flag_ref and flag_ring low
+    line_delay = u_model.SLOW_DELAY_FLAG_FALL;
+    line_delay_rise = u_model.FAST_DELAY_FLAG_FALL;
     // low time of the logic's reference clock
     ref_low = Period / 2 + u_model.REF_DELAY_RISE - u_model.REF_DELAY_FALL;
   end
@@ -252,7 +253,9 @@ module logic_tb;
         if (fast_rise_time == last_ring_rise) check(CheckFastAtRingEdge, 1'b1, "");
         else if (u_model.clear === 1'b1 || rst_n === 1'b0) begin
           // The abort that raises clear also returns fast high; the ring must be held before it sees fast
-          #(u_model.FAST_DELAY_RISE - 0.002);
+          #((u_model.FAST_DELAY_FLAG_RISE < u_model.FAST_DELAY_FLAG_FALL ? u_model.FAST_DELAY_FLAG_RISE
+                                                                         : u_model.FAST_DELAY_FLAG_FALL)
+            - u_model.INPUT_DELAY - 0.002);
           check(CheckFastAtRingEdge, u_model.u_ring.released === 1'b0,
                 $sformatf("fast rose at %.6f with clear, and reached a ring still running", fast_rise_time));
         end else

@@ -40,8 +40,8 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(init.parent)
 
     # Two held-ring runs and one conversion
-    *delays, _ = liberty.digital_delays(os.environ.get("PDK_ROOT", "/opt/pdk"), "tt", vdd, 27)
-    common = dict(view="digital", header=header, netlist=netlist, vdd=vdd, delays=tuple(delays))
+    delay, _ = liberty.digital_delays(os.environ.get("PDK_ROOT", "/opt/pdk"), "tt", vdd, 27)
+    common = dict(view="digital", header=header, netlist=netlist, vdd=vdd, delays=(delay,))
     rise, grid = stimulus.start_at(args.phase)
     t_end = rise + 450e-9
     decks = calibration.decks(common, vdd)

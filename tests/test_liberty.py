@@ -4,11 +4,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from kaoringstamp import liberty, pin_loads
-from kaoringstamp.yosys_spice import read_kit
+from kaoringstamp import liberty
 
 CASES = Path(__file__).parent / "cases"
-BUILT = Path(__file__).resolve().parent.parent / "build/spice"
 
 
 class LibertyTest(unittest.TestCase):
@@ -65,31 +63,6 @@ class LibertyTest(unittest.TestCase):
             self.assertEqual(liberty.nearest(root, "sf", 1.8, 27).name, "sky130_fd_sc_hd__tt_025C_1v80.lib")
             with self.assertRaises(liberty.LibertyError):
                 liberty.nearest(Path(root) / "nokit", "tt", 1.8, 27)
-
-
-class FastPathTest(unittest.TestCase):
-    def test_fast_path_is_synthesized(self):
-        print("liberty: the cells whose delays the digital view takes are those that drive fast in the netlist")
-        netlist, cells = BUILT / "conv_ctrl.spice", BUILT / "conv_ctrl_cells.spice"
-        for path in (netlist, cells):
-            self.assertTrue(path.is_file(), f"{path} is missing; run make")
-        kit = read_kit(cells)
-        _, instances = pin_loads.top_instances(netlist.read_text(), "conv_ctrl")
-        drivers = {}
-        for name, nodes in instances:
-            for pin, node in zip(kit[name].ports, nodes):
-                drivers.setdefault(node, []).append((name, pin, dict(zip(kit[name].ports, nodes))))
-
-        def driver(node, cell, pin):
-            found = [(name, wiring) for name, port, wiring in drivers[node] if port == pin and name == cell]
-            self.assertEqual(len(found), 1, f"{node} is not driven by {cell} pin {pin}")
-            return found[0][1]
-
-        wiring = driver("fast", liberty.FAST_CELL[0], "X")
-        node = wiring[liberty.FAST_CELL[1]]
-        for cell, input_pin, output_pin in reversed(liberty.FAST_PATH):
-            wiring = driver(node, cell, output_pin)
-            node = wiring[input_pin]
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaoringstamp import decode, model, model_runs
+from kaoringstamp import decode, model, model_runs, waves
 
 F_HIGH = 622e6
 F_LOW = 266.5e6
@@ -48,8 +48,9 @@ def synthetic_run(steps_slow, steps_fast, phase_start=-0.16, start=2e-9, duty=(0
     changes = np.nonzero(np.diff(level.astype(int)))[0] + 1
     for index in changes:
         (rising if level[index] else falling).append(times[index])
+    latency = np.resize([0.62e-9, 0.70e-9], len(to_slow))
     return model_runs.RunEdges(start, np.array(rising), np.array(falling), np.array(to_slow), np.array(to_fast),
-                               0.14e-9, 0.14e-9, 0.3e-9, 0.37e-9, 0.62e-9, 0.62e-9)
+                               0.14e-9, 0.14e-9, 0.3e-9, 0.37e-9, latency, latency[::-1] if len(latency) % 2 else latency + 0.1e-9)
 
 
 class Fit(unittest.TestCase):
@@ -93,6 +94,66 @@ class Trips(unittest.TestCase):
         run.rising = run.rising[(run.rising < run.to_slow[0]) | (run.rising > run.to_fast[0])]
         with self.assertRaisesRegex(ValueError, "no settled slow edge"):
             model_runs.trips(run, F_HIGH, F_LOW)
+
+
+class Latencies(unittest.TestCase):
+    def test_parities(self):
+        print("path latencies: flags rise on even trips and fall on odd ones, each side on its own")
+        runs = [synthetic_run([0.2] * 4, [-0.2] * 4) for _ in range(2)]
+        runs[1].slow_latency = np.array([0.60e-9, 0.74e-9, 0.64e-9, 0.66e-9])
+        spread = {}
+        found = model_runs.latencies(runs, spread)
+        self.assertAlmostEqual(found["SLOW_DELAY_FLAG_RISE"], (0.62 * 2 + 0.60 + 0.64) / 4, places=9)
+        self.assertAlmostEqual(found["SLOW_DELAY_FLAG_FALL"], (0.70 * 2 + 0.74 + 0.66) / 4, places=9)
+        self.assertAlmostEqual(found["FAST_DELAY_FLAG_RISE"], 0.72, places=9)
+        self.assertAlmostEqual(found["FAST_DELAY_FLAG_FALL"], 0.80, places=9)
+        self.assertEqual(len(spread["SLOW_DELAY_FLAG_FALL"]), 4)
+
+    def test_no_switch_of_a_parity_fails(self):
+        run = synthetic_run([0.2], [-0.2])
+        with self.assertRaisesRegex(ValueError, "flag falling"):
+            model_runs.latencies([run])
+
+    def test_aims_cover_the_pair_once(self):
+        print("block runs: the switches are aimed at every sixteenth once, each parity at every other one")
+        aims = {(run, trip): model_runs.fraction(run, trip) for run in range(model_runs.RUNS)
+                for trip in range(model_runs.TRIPS)}
+        self.assertEqual(sorted(aims.values()), [index / 16 for index in range(16)])
+        for (run, trip), aim in aims.items():
+            self.assertEqual(round(aim * 16) % 2, trip % 2)
+
+
+class Delays(unittest.TestCase):
+    def test_from_last_cause(self):
+        print("delays from the latest cause before each effect")
+        causes = [1.0, 2.0, 3.0, 7.0]
+        np.testing.assert_allclose(waves.delays_from_last(causes, [2.5, 3.1, 9.0]), [0.5, 0.1, 2.0])
+        with self.assertRaisesRegex(ValueError, "no cause"):
+            waves.delays_from_last(causes, [0.5])
+        with self.assertRaisesRegex(ValueError, "time order"):
+            waves.delays_from_last([2.0, 1.0], [3.0])
+
+
+class FirstSwitches(unittest.TestCase):
+    def test_known_delays(self):
+        print("first switches: the fall timed from ref_clk, the rise after it from ring_clk")
+        time = np.arange(0, 40, 0.01)
+
+        def square(edges):
+            return np.where(np.isin(np.searchsorted(edges, time, side="right") % 2, [1]), 1.0, 0.0)
+
+        ref_clk = square([5.0, 10.0, 15.0, 20.0])
+        ring_clk = square([2.0, 3.0, 12.0, 13.0, 14.0, 14.5, 16.0, 17.0])
+        fast = 1.0 - square([15.7, 16.9])
+        to_slow, to_fast = waves.first_switches(time, ref_clk, ring_clk, fast, 0.5, after=1.0)
+        self.assertAlmostEqual(to_slow, 0.7, delta=0.011)
+        self.assertAlmostEqual(to_fast, 0.9, delta=0.011)
+        # the clocks swapped give other delays, and a fast that never falls fails
+        swapped = waves.first_switches(time, ring_clk, ref_clk, fast, 0.5, after=1.0)
+        self.assertAlmostEqual(swapped[0], 1.7, delta=0.011)
+        self.assertAlmostEqual(swapped[1], 1.9, delta=0.011)
+        with self.assertRaisesRegex(ValueError, "never fell"):
+            waves.first_switches(time, ref_clk, ring_clk, np.ones_like(time), 0.5, after=1.0)
 
 
 class Records(unittest.TestCase):

@@ -37,6 +37,20 @@ class PinLoadTest(unittest.TestCase):
         self.assertIn(".subckt logic_outputs y_b y vdd vss", text)
         self.assertIn("xp_y y y_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15", text)
 
+    def test_cells_left_out(self):
+        print("pin_loads: instances simulated on their own load nothing, and must exist as named")
+        gates, _ = pin_loads.pin_devices(self.logic, self.kit, "logic", ["a", "b"], ["z"],
+                                         without=[("X2", "small_buf"), ("X3", "small_long")])
+        self.assertAlmostEqual(gates["a"]["n"], 0.65, places=9)
+        self.assertAlmostEqual(gates["a"]["p"], 1.0, places=9)
+        self.assertEqual(gates["b"], {})
+        text = pin_loads.subcircuits(gates, {"z": {"n": 0.65, "p": 1.0}}, "logic")
+        self.assertIn(".subckt logic_load_b b vdd vss\n.ends logic_load_b", text)
+        with self.assertRaisesRegex(ConversionError, "no small_inv named X2"):
+            pin_loads.pin_devices(self.logic, self.kit, "logic", ["a"], ["z"], without=[("X2", "small_inv")])
+        with self.assertRaisesRegex(ConversionError, "no small_buf named X9"):
+            pin_loads.pin_devices(self.logic, self.kit, "logic", ["a"], ["z"], without=[("X9", "small_buf")])
+
     def test_bad_input_fails(self):
         print("pin_loads: an unknown port, an input with no gate, an output with no stage and an unknown cell fail")
         with self.assertRaisesRegex(ConversionError, "no port q"):

@@ -8,7 +8,7 @@ from kaoringstamp import stimulus
 class DeckTest(unittest.TestCase):
     def deck(self, **changes):
         settings = dict(title="t", view="digital", header="h.spice", netlist="n.spice", vdd=1.8, t_end=300e-9,
-                        pulses=[(70e-9, 75e-9)], grid=10.3e-9, delays=(365e-12, 243e-12))
+                        pulses=[(70e-9, 75e-9)], grid=10.3e-9, delays=(365e-12,))
         return stimulus.deck(**(settings | changes))
 
     def test_start_pulse_times(self):
@@ -24,7 +24,8 @@ class DeckTest(unittest.TestCase):
         self.assertIn("conv_ctrl_digital.spice", text)
         self.assertIn("conv_ctrl_pins.spice", text)
         self.assertIn("conv_ctrl_gates.spice", text)
-        self.assertIn(".param logic_delay=3.65e-10 fast_gate_delay=2.43e-10", text)
+        self.assertIn("conv_ctrl_path.spice", text)
+        self.assertIn(".param logic_delay=3.65e-10", text)
         with self.assertRaises(ValueError):
             self.deck(delays=None)
         text = self.deck(view="cells", max_step=20e-12)

@@ -64,5 +64,35 @@ class XspiceTest(unittest.TestCase):
             self.convert(module)
 
 
+class ExposeTest(unittest.TestCase):
+    def setUp(self):
+        self.module = json.loads((CASES / "xspice_small.json").read_text())["modules"]["small"]
+        self.header = header_ports(CASES / "xspice_small.sv", "small")
+        # a rising-edge flop reset high by s, and names for it and the falling-edge flop
+        self.module["cells"]["flop_held"] = {"type": "$_DFF_PP0_", "connections": {"C": [2], "D": [13], "R": [5], "Q": [14]}}
+        self.module["netnames"] = {"held": {"bits": [14], "hide_name": 0}, "mode": {"bits": [12], "hide_name": 0}}
+
+    def convert(self, exposed):
+        return xspice_logic.convert(self.module, "small", self.header, KEPT, exposed)
+
+    def test_roles(self):
+        print("xspice_logic: exposed nets follow the ports, D and an inverted active-high reset by role")
+        text = self.convert(["mode", "held_next", "held_reset_b"])
+        self.assertIn(".subckt small_gates clk rst_n a s y q mode held_next held_reset_b\n", text)
+        self.assertIn("abuffer_mode n12 mode logic_gate_buffer", text)
+        self.assertIn("abuffer_held_next n13 held_next logic_gate_buffer", text)
+        inverted = re.findall(r"^a(\S+) s (\S+) logic_gate_inverter$", text, re.M)
+        self.assertTrue(any(f"abuffer_held_reset_b {node} held_reset_b" in text for _, node in inverted))
+
+    def test_wrong_flop_or_name_fails(self):
+        print("xspice_logic: a falling-edge flop or an unknown net cannot be exposed by role")
+        with self.assertRaisesRegex(ConversionError, "not a rising-edge"):
+            self.convert(["mode_next"])
+        with self.assertRaisesRegex(ConversionError, "no public one-bit net"):
+            self.convert(["missing"])
+        with self.assertRaisesRegex(ConversionError, "no public one-bit net"):
+            self.convert(["missing_reset_b"])
+
+
 if __name__ == "__main__":
     unittest.main()
