@@ -121,7 +121,7 @@ Longer runs are make targets outside CI, and their results are recorded above: `
 
 ## Model, logic bench and flow
 
-The real-number model (`model/`) runs the unchanged RTL in Icarus around SystemVerilog models of the receiver and the ring. The ring is a phase that advances at f_H or f_L as `fast` says, and each switch adds the ring's phase step as a function of where it lands within a pair of stage transits, a mean and two harmonics. The sweep bench takes every parameter from runs of the same corner: f_H and f_L from its held-ring calibration, and the rest from four ring block runs of the extracted ring with the receiver, buffers and fast cell as the top level loads them (the phase at the Start pin, ref_buf's delays, the digital view's path to the fast cell through a probe of bridges, the duty of ring_clk, and 16 round trips fast, slow and fast with the switches spread over a pair of stage transits). It then runs the model at the transistors' own 16 Start phases and prints the largest difference of the decoded times.
+The real-number model (`model/`) runs the unchanged RTL in Icarus around SystemVerilog models of the receiver and the ring. The ring is a phase that advances at f_H or f_L as `fast` says, and each switch adds the ring's phase step as a function of where it lands within a pair of stage transits, a mean and two harmonics. Each switch reaches the ring a latency after the clock buffer's edge that caused it, one for each side and each direction of the flag that moved, because the flip-flop's two edges and the XOR's two arcs differ by tens of picoseconds. The sweep bench takes every parameter from runs of the same corner: f_H and f_L from its held-ring calibration, and the rest from four ring block runs of the extracted ring with the receiver, buffers and the logic's timing path as kit cells, loaded as the top level loads them (the phase at the Start pin, ref_buf's delays, the four latencies of the path, the duty of ring_clk, and 16 round trips fast, slow and fast, switched by the path's own flip-flops and spread over a pair of stage transits). It then runs the model at the transistors' own 16 Start phases and prints the largest difference of the decoded times.
 
 The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at random Start phases and at the awkward moments (a Start while busy, at re-arm and held over re-arm, TEST and reset in mid-conversion, a stalled ring, the divider in test mode), and checks every count against the ring edges it saw, both hand-overs' residue windows, and that `fast` rises only at a rising ring edge. The reset test runs conv_ctrl alone in Icarus. The flow bench runs the kit's stock OpenROAD flow on conv_ctrl for sky130hd with `flow/config.mk` and `flow/constraint.sdc`, and times the routed design at the slow and fast Liberty corners on their own, each with its own ring clock period (the ring's f_H at that library's process, supply and temperature, less 10%) and a 5% derate. The flow's own LVS is not used; signoff's checks stand instead.
 
@@ -135,12 +135,12 @@ The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at rand
 | flow/ | configuration, SDC and scripts for the stock OpenROAD flow on conv_ctrl |
 | rtl/ | conv_ctrl in SystemVerilog |
 | benches/ | the ring and ring_core decks, the sweep, macro, jitter, logic and flow command benches, the model's records, and the configurations of the runs outside CI |
-| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, the Yosys-to-SPICE converter, the model's block runs and Icarus runs, the records' arithmetic, and the offset sensitivity |
+| kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, the Yosys-to-SPICE converter, the cut of the timing path to `fast`, the model's block runs and Icarus runs, the records' arithmetic, and the offset sensitivity |
 | scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
 | signoff/ | both configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossed corners, and the pictures |
 | tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
 
-conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the digital view: the RTL synthesized by Yosys onto generic gates and flip-flops (`scripts/synth_gates.tcl`), simulated by XSPICE's own digital models (`kaoringstamp/xspice_logic.py`). Its input loads and output stages are a few kit transistors sized from the kit-cell netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its output delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
+conv_ctrl is simulated in two views built by `make` from the same source. The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The sweep bench runs the digital view: the RTL synthesized by Yosys onto generic gates and flip-flops (`scripts/synth_gates.tcl`), simulated by XSPICE's own digital models (`kaoringstamp/xspice_logic.py`), except for the timing path to `fast`. XSPICE's analog-to-digital bridge sees a crossing only at an accepted time point, so a switch made in the digital view would land up to one 10 ps time step late at random. The cells from the clock buffers' outputs to the ring's `fast` input (the dfrtp_1 flip-flops that hold flag_ref and flag_ring, the xor2_1, the o21ai_0 with the nand2_1 on its input, and the named buf_4) are therefore cut from the kit-cell netlist (`kaoringstamp/timing_path.py`) and run as transistors, clocked straight from ref_buf and ring_buf. The digital gates keep their own copies of both flags for the counters and the state, and drive the path's data, reset and test inputs through bridges, which settle half a period or more before the clocks. The other input loads and output stages are a few kit transistors sized from the kit-cell netlist (`kaoringstamp/pin_loads.py`), and the other outputs' delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
 
 Every bench simulates the drawn ring as extracted. Magic's extraction, run through `signoff extract`, holds every finger and tied-off dummy as a device of its own (983 transistors), so `kaoringstamp/merge_fingers.py` merges parallel fingers into one instance with m and drops the dummies, back to the schematic's 312 transistors with all of Magic's capacitors. Both configurations sign off on that netlist (`extracted`), which signoff matches against the schematic.
