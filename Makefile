@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
+.PHONY: all setup conversion gates synth cells pins layout extract layout-png test signoff results logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
 
 all: gates synth cells pins layout extract
 
@@ -86,6 +86,14 @@ test:
 signoff: all
 	signoff run signoff/kaoringstamp.toml
 	signoff run signoff/sro_ring.toml
+
+# The results tables of the README and the datasheet from the last sign-off's values. RUN names
+# the run that made them, for example RUN="CI on a clean clone of commit abc1234".
+RUN ?=
+results:
+	$(PYTHON) scripts/results_table.py --run "$(RUN)" \
+		--values kaoringstamp=$(BUILD)/signoff/kaoringstamp/spec/values.csv \
+		--values sro_ring=$(BUILD)/signoff/sro_ring/spec/values.csv
 
 # The whole macro with the logic as transistors at the slow and fast corners, once, outside CI
 logic-corners: all
