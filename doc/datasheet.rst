@@ -3,7 +3,7 @@ kaoringstamp datasheet
 
 kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge, which the channel's discriminator gives, to the rising edge of the 100 MHz reference clock that follows it by 0.5 to 1.5 periods, to a few picoseconds. Two such channels and the chip's 16-bit main counter form a Nutt converter: you subtract the two channels' decoded times and add the main counter's count of reference periods between them, and the offset that both channels share cancels.
 
-The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is near 2.33. It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is about 2.33 at tt (sweep calibration). It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
 
 Every figure below names the run that made it and says whether it comes from the model, from the schematic or from the extracted layout. The ring (sro_ring) is simulated from its extracted layout in every transistor bench. The receiver, buffers and divider driver are simulated from their schematics, with estimated wiring. The logic runs either as its synthesized kit cells in transistors (macro bench) or in its digital view with the kit's Liberty delays (sweep bench).
 
@@ -123,22 +123,156 @@ Use a gate of at least 250 us for each frequency. The decoded change is the larg
 Performance
 -----------
 
-Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone of commit bea338c with the transistor benches named, at tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C) and ff_hot (1.98 V, 85 C).
+The table below holds signoff's figures of one CI run (``.ci/run`` on a clean clone), which the line above the table names, at tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C) and ff_hot (1.98 V, 85 C). Each row names its bench and view. ``make results`` writes the same table into the README.
+
+.. results_table begin: performance
+
+Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts/results_table.py`` writes this table from a full CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Row of the specification
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench, view
+   * - Error over 16 Start phases, rms
+     - 12 ps (stretch 6 ps)
+     - 1.93 ps
+     - 4.43 ps
+     - 0.85 ps
+     - sweep, extracted ring, digital logic
+   * - Error over 16 Start phases, peak
+     - 30 ps
+     - 5.62 ps
+     - 7.44 ps
+     - 1.65 ps
+     - sweep, extracted ring, digital logic
+   * - Conversions giving ten cycles and done
+     - 16
+     - 16
+     - 16
+     - 16
+     - sweep, extracted ring, digital logic
+   * - Ten-cycle conversion, Start to done
+     - 400 ns at ss_cold
+     - 215.3 ns
+     - 215.7 ns
+     - 215.1 ns
+     - sweep, extracted ring, digital logic
+   * - Ratio f_H / f_L
+     - 2.05 to 2.6
+     - 2.333
+     - 2.246
+     - 2.463
+     - ring, extracted
+   * - Ratio, 30 fixed-seed mismatch samples
+     - 2.05 to 2.6
+     - 2.323 to 2.343
+     -
+     -
+     - ring, extracted
+   * - Ratio, the ring alone (ring_core)
+     - 2.05 to 2.6
+     - 2.333
+     - 2.246
+     - 2.463
+     - ring_core, extracted
+   * - First ring edge after Start
+     - 200 ps
+     - 102.6 ps
+     - 180.0 ps
+     - 64.9 ps
+     - ring, extracted
+   * - Interval of two conversions, error (main function)
+     - +-30 ps at tt
+     - -2.60 ps
+     -
+     -
+     - macro, extracted ring, transistor logic
+   * - Supply current, conversions at 1 MHz
+     - 1.2 mA at tt
+     - 0.361 mA
+     -
+     -
+     - macro, extracted ring, transistor logic
+   * - Accumulated ring jitter, estimate from .noise (stretch)
+     - 5 ps
+     - 2.91 ps
+     - 3.24 ps
+     - 3.91 ps
+     - jitter, schematic stage with extracted wiring
+   * - Model against transistors, largest of 16 phases
+     - 3 ps at tt
+     - 4.88 ps, not met (phase 5; the other 15 within 2.03 ps)
+     - 2.03 ps
+     - 2.49 ps
+     - sweep, model against extracted ring and digital logic
+   * - Interval after a first Start held over re-arm, error
+     - +-30 ps at tt
+     - -2.60 ps
+     -
+     -
+     - macro, extracted ring, transistor logic
+   * - Ring edges from re-arm to the second Start, first Start held over re-arm
+     - 0 at tt
+     - 0
+     -
+     -
+     - macro, extracted ring, transistor logic
+   * - Ring edges after re-arm, second Start rising during the conversion and falling after re-arm
+     - 0
+     - 0
+     - 0
+     - 0
+     - sweep, extracted ring, digital logic
+   * - Logic bench, failed checks / checks made
+     - 0 / at least 1,000
+     - 0 / 101,754
+     -
+     -
+     - logic, model around the RTL in Icarus
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     - logic, RTL in Icarus
+   * - Routing violations of the logic
+     - 0
+     - 0
+     -
+     -
+     - flow, stock OpenROAD flow on sky130hd
+   * - Setup / hold slack, slow corner, 5% derate
+     - at least 0
+     - 0.033 / 0.495 ns
+     -
+     -
+     - flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns
+   * - Setup / hold slack, fast corner, 5% derate
+     - at least 0
+     - 0.250 / 0.160 ns
+     -
+     -
+     - flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns
+
+.. results_table end: performance
+
+In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 14 14 14 24
 
-   * - Figure
+   * - Record
      - tt
      - ss_cold
      - ff_hot
      - Run, view
-   * - Error over 16 Start phases across one period, rms / peak (limits 12 / 30 ps)
-     - 1.93 / 5.62 ps
-     - 4.43 / 7.44 ps
-     - 0.85 / 1.65 ps
-     - ``sweep``, extracted ring, logic in its digital view
    * - INL over 1,000 Start phases, rms / peak
      - 0.82 / 1.96 ps
      - 3.65 / 8.30 ps
@@ -149,48 +283,18 @@ Unless a row says otherwise, the figures come from ``.ci/run`` on a clean clone 
      - 1.33 to 6.74 ps
      - 1.00 to 1.19 ps
      - ``make nutt``, model, 200 pairs an interval
-   * - Accumulated ring jitter of a conversion, estimate from .noise (stretch 5 ps)
-     - 2.91 ps
-     - 3.24 ps
-     - 3.91 ps
-     - ``jitter``, schematic stage with extracted wiring
    * - Nutt interval error, logic as transistors (limit 30 ps)
-     - -2.60 ps
+     - in CI, above
      - -2.46 ps
      - -3.26 ps
-     - ``macro`` at tt, ``make logic-corners`` at the others, extracted ring
-   * - Start to done (limit 400 ns at ss_cold)
-     - 215.3 ns
-     - 215.7 ns
-     - 215.1 ns
-     - ``sweep``
-   * - f_H / f_L, ratio
-     - 622.0 / 266.5 MHz, 2.333
-     - 2.246
-     - 2.463
-     - ``sweep`` calibration at tt, ``ring`` bench ratio, extracted ring
-   * - Ratio, 30 mismatch samples
-     - 2.323 to 2.343
-     -
-     -
-     - ``ring``, extracted ring
-   * - First ring edge after Start (limit 200 ps)
-     - 102.6 ps
-     - 180.0 ps
-     - 64.9 ps
-     - ``ring``, extracted ring
-   * - Supply current, conversions at 1 MHz (limit 1.2 mA)
-     - 0.361 mA
+     - ``make logic-corners``, extracted ring
+   * - Supply current, conversions at 1 MHz, logic as transistors (limit 1.2 mA at tt)
+     - in CI, above
      - 0.225 mA
      - 0.515 mA
-     - ``macro`` at tt, ``make logic-corners`` at the others
-   * - Model against transistors, largest of 16 phases (limit 3 ps at tt)
-     - 4.88 ps
-     - 2.03 ps
-     - 2.49 ps
-     - ``sweep``, model against extracted ring; not met at tt
+     - ``make logic-corners``, extracted ring
 
-Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps where both Starts share a phase, so that INL cancels), and the transistors' deterministic error over the Start phase, 1.93 ps rms a conversion at tt in the sweep, of which the model's INL holds less than half at tt and most at ss_cold. Taken as a root sum of squares for two conversions, the single-shot precision is about 2.9 ps at tt, 6.4 ps at ss_cold and 1.6 ps at ff_hot. The jitter bench's 2.91 ps counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
+Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps where both Starts share a phase, so that INL cancels), and the transistors' deterministic error over the Start phase, 1.93 ps rms a conversion at tt in the sweep of the CI run of bea338c, of which the model's INL holds less than half at tt and most at ss_cold. Taken as a root sum of squares for two conversions, the single-shot precision is about 2.9 ps at tt, 6.4 ps at ss_cold and 1.6 ps at ff_hot. The jitter bench's 2.91 ps in that run counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
 
 The deterministic error at ss_cold follows the Start phase as a slow drift: the ring's phase step at each switch to slow depends on where the switch lands within a pair of stage transits, which calibration cannot see (the model carries it, and its INL tracks the sweep there).
 

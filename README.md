@@ -4,7 +4,7 @@ kaoringstamp is the time interpolator of one channel of a time-of-flight PET rea
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to integrate, read and calibrate the macro, with its performance over corners, its sensitivity to supply and temperature, and its area.
 
-The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is near 2.35. A switch in series with a parallel branch of each inverter sets the frequency.
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is about 2.33 at tt (sweep calibration). A switch in series with a parallel branch of each inverter sets the frequency.
 
 ```
              +----------+ start_fast, run  +-----------+ tap  +----------+ ring_clk
@@ -64,7 +64,11 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit bea338c with an empty HOME, on a machine with 8 cores (CI wall time 2,086 s, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s). The model, logic and flow rows are new in that run; the transistor figures are the same as in the run before it. sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C).
+The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit bea338c, on a machine with 8 cores, took 2,086 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s.
+
+<!-- results_table begin: results -->
+
+Hand-written from the CI run on a clean clone of commit bea338c, until `scripts/results_table.py` writes this table from a full CI run. The model, logic and flow rows are new in that run, and its transistor figures are the same as in the run before it.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -80,17 +84,24 @@ Figures from `.ci/run` on a clean clone of commit bea338c with an empty HOME, on
 | Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | macro, extracted ring, transistor logic |
 | Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | jitter, schematic stage with extracted wiring |
 | Model against transistors, largest of 16 phases | 3 ps at tt | 4.88 ps, not met (phase 5; the other 15 within 2.03 ps) | 2.03 ps | 2.49 ps | sweep, model against extracted ring and digital logic |
+| Interval after a first Start held over re-arm, error | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
+| Ring edges from re-arm to the second Start, first Start held over re-arm | 0 at tt | 0 | | | macro, extracted ring, transistor logic |
+| Ring edges after re-arm, second Start rising during the conversion and falling after re-arm | 0 | 0 | 0 | 0 | sweep, extracted ring, digital logic |
 | Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | logic, model around the RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Routing violations of the logic | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd |
 | Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
 | Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
 
+<!-- results_table end: results -->
+
 At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
 
-At tt the ring runs at f_H 622 MHz and f_L 267 MHz (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns), and one stage's switch gates left off fast_line fail LVS.
+In the CI run of bea338c the ring ran at f_H 622 MHz and f_L 267 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns), and one stage's switch gates left off fast_line fail LVS.
 
-The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm: its Nutt interval (rearm_interval, -2.60 ps) and the ring edges from re-arm to the second Start (rearm_idle_edges, 0) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm: no ring edge follows re-arm at any corner (span_idle_edges, 0).
+In the CI run of bea338c the model row missed at tt at one phase of 16 (phase 5), with the other 15 within 2.03 ps (Design failures, "Model against transistors at one phase"). The sweep prints the conversion time and the model's deviation at every corner, but the specification judges each at one corner only.
+
+The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm, and its Nutt interval (rearm_interval) and the ring edges from re-arm to the second Start (rearm_idle_edges) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm, after which no ring edge may follow re-arm at any corner (span_idle_edges).
 
 Records outside CI, on the same machine, with the circuit and benches of this revision:
 
@@ -117,6 +128,8 @@ The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_s
 
 `make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
 
+After a full sign-off, `make results RUN="CI on a clean clone of commit abc1234"` writes the results tables of this README and of the datasheet from `build/signoff/kaoringstamp/spec/values.csv` and `build/signoff/sro_ring/spec/values.csv`, naming the run as RUN gives it. It changes only the lines between each table's marker comments, and it stops without writing anything if a row, a corner or a mismatch sample is missing or a value cannot be read. The wording of each line is in `scripts/results_table.toml`, and its limits come from the configurations.
+
 Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
 
 ## Model, logic bench and flow
@@ -136,7 +149,7 @@ The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at rand
 | rtl/ | conv_ctrl in SystemVerilog |
 | benches/ | the ring and ring_core decks, the sweep, macro, jitter, logic and flow command benches, the model's records, and the configurations of the runs outside CI |
 | kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, the Yosys-to-SPICE converter, the model's block runs and Icarus runs, the records' arithmetic, and the offset sensitivity |
-| scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
+| scripts/ | synthesis onto sky130_fd_sc_hd, the one-conversion run, and the writer of the results tables with its description |
 | signoff/ | both configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossed corners, and the pictures |
 | tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
