@@ -24,8 +24,7 @@ module kaoringstamp_model #(
   logic fast_line = 1'b1;
 
   start_rx_model #(
-      .ARM_DELAY(ARM_DELAY),
-      .RUN_DELAY(RUN_DELAY)
+      `KAORINGSTAMP_OVERRIDES
   ) u_start_rx (
       .start      (start),
       .clear      (clear),
@@ -35,12 +34,8 @@ module kaoringstamp_model #(
   );
 
   sro_ring_model #(
-      .F_HIGH(F_HIGH), .F_LOW(F_LOW), .DUTY_HIGH(DUTY_HIGH), .DUTY_LOW(DUTY_LOW), .PHASE_START(PHASE_START),
-      .STEP_SLOW_0(STEP_SLOW_0), .STEP_SLOW_C1(STEP_SLOW_C1), .STEP_SLOW_S1(STEP_SLOW_S1),
-      .STEP_SLOW_C2(STEP_SLOW_C2), .STEP_SLOW_S2(STEP_SLOW_S2),
-      .STEP_FAST_0(STEP_FAST_0), .STEP_FAST_C1(STEP_FAST_C1), .STEP_FAST_S1(STEP_FAST_S1),
-      .STEP_FAST_C2(STEP_FAST_C2), .STEP_FAST_S2(STEP_FAST_S2),
-      .NOISE_HIGH(NOISE_HIGH), .NOISE_LOW(NOISE_LOW), .SEED(SEED)
+      `KAORINGSTAMP_OVERRIDES,
+      .SEED(SEED)
   ) u_ring (
       .released(start_fast | run),
       .fast    (fast_line),

@@ -1,15 +1,17 @@
 // Parameters of the real-number model
 //
-// The model declares this list, and each testbench around it declares it again and hands it
-// down, so that iverilog -P can set a corner's values on the testbench. SEED is each
-// testbench's own. The defaults come from the sweep's ring block runs at typical, on the
-// extracted ring.
+// This is the only list of the model's parameters and their defaults. Every block model, the
+// model and each testbench around it declare it and hand it down, so that iverilog -P can set
+// a corner's values on the testbench. SEED is each testbench's own. The defaults come from the
+// sweep's ring block runs at typical, on the extracted ring.
 //   F_HIGH, F_LOW          held-ring frequencies, GHz
 //   DUTY_HIGH, DUTY_LOW    share of a period that ring_clk is high, in each mode
-//   PHASE_START            ring phase when the Start pin crosses, in periods
+//   PHASE_START            ring phase when the Start pin crosses, in periods; ring_clk rises
+//                          at whole periods
 //   STEP_SLOW_*, STEP_FAST_*  phase step at a switch to slow and back to fast, in periods:
 //                          mean, then cosine and sine of the first and second harmonic of
-//                          the phase within a pair of stage transits
+//                          the phase within a pair of stage transits (for the step back to
+//                          fast, that of the switch to slow before it)
 //   NOISE_HIGH, NOISE_LOW  rms time jitter the ring accumulates over 1 ns of running, ps
 //   REF_DELAY_RISE/FALL    clk_ref pin to the logic's clock, ns
 //   INPUT_DELAY            every logic input's own delay, ns

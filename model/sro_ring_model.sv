@@ -1,30 +1,10 @@
 // Switched-frequency ring, real-number model
 `timescale 1ns / 1fs
 
+`include "kaoringstamp_parameters.svh"
+
 module sro_ring_model #(
-    // held-ring frequencies, GHz
-    parameter real F_HIGH = 0.622,
-    parameter real F_LOW = 0.2665,
-    // share of a period that ring_clk is high, in each mode
-    parameter real DUTY_HIGH = 0.5,
-    parameter real DUTY_LOW = 0.5,
-    // ring phase when the Start pin crosses, in periods; ring_clk rises at whole periods
-    parameter real PHASE_START = -0.06,
-    // phase step at a switch to slow, against the phase theta within a pair of stage transits
-    parameter real STEP_SLOW_0 = 0.0,
-    parameter real STEP_SLOW_C1 = 0.0,
-    parameter real STEP_SLOW_S1 = 0.0,
-    parameter real STEP_SLOW_C2 = 0.0,
-    parameter real STEP_SLOW_S2 = 0.0,
-    // phase step at the switch back to fast, against theta of the switch to slow before it
-    parameter real STEP_FAST_0 = 0.0,
-    parameter real STEP_FAST_C1 = 0.0,
-    parameter real STEP_FAST_S1 = 0.0,
-    parameter real STEP_FAST_C2 = 0.0,
-    parameter real STEP_FAST_S2 = 0.0,
-    // phase noise as a random walk: rms time jitter accumulated over 1 ns of running, ps
-    parameter real NOISE_HIGH = 0.0,
-    parameter real NOISE_LOW = 0.0,
+    `KAORINGSTAMP_PARAMETERS,
     parameter int SEED = 1,
     parameter int STAGES = 15
 ) (

@@ -1,11 +1,10 @@
 // Start receiver, real-number model
 `timescale 1ns / 1fs
 
+`include "kaoringstamp_parameters.svh"
+
 module start_rx_model #(
-    // clear and the Start pin both low, to the arming latch set, ns
-    parameter real ARM_DELAY = 0.05,
-    // Start pin to run, ns
-    parameter real RUN_DELAY = 0.1
+    `KAORINGSTAMP_PARAMETERS
 ) (
     input  logic start,
     input  logic clear,
