@@ -15,6 +15,8 @@ DESCRIPTION = Path(__file__).with_suffix(".toml")
 GENERATOR = "scripts/results_table.py"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>[\w.+-]+)(?P<conditions>(?: \S+=\S+)*)(?: sample (?P<sample>\d+))?")
+# signoff writes schematic where any block of the bench has no layout, as start_rx in the ring bench
+NETLISTS = ["layout", "schematic", "configured"]
 NOT_JUDGED = "–"
 MARKERS = {
     "markdown": ("<!-- results_table begin: {} -->", "<!-- results_table end: {} -->"),
@@ -177,8 +179,8 @@ def read_values(path, name, rows):
             raise TableError(f"{path}:{number}: {row} is at {match['corner']}, and its row is judged at {', '.join(rows[key].corners)}")
         if unit != rows[key].unit:
             raise TableError(f"{path}:{number}: {row} is in {unit!r}, and its configuration gives {rows[key].unit!r}")
-        if netlist == "schematic":
-            raise TableError(f"{path}:{number}: {row} was simulated on the schematic, and the table gives extracted views")
+        if netlist not in NETLISTS:
+            raise TableError(f"{path}:{number}: {row} has the netlist {netlist!r}, not one of {', '.join(NETLISTS)}")
         sample = int(match["sample"]) if match["sample"] else None
         values.setdefault(key, []).append(Value(match["corner"], sample, figure))
     print(f"results_table: {sum(map(len, values.values()))} values of {len(values)} rows of {name} from {path}")

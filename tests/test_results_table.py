@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 
 spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts/results_table.py")
 results_table = importlib.util.module_from_spec(spec)
@@ -82,7 +83,7 @@ class SmallTable(unittest.TestCase):
 
     def test_not_met_is_printed(self):
         print("a row over its limit is printed as not met")
-        chip = self.chip_with({"supply,tt,0.41287,mA,configured": "supply,tt,1.3126,mA,configured"})
+        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,1.3126,mA,configured"})
         text = self.build(chip)["results_readme.md"]
         self.assertEqual(self.table_line(text, "Supply current"),
                          "| Supply current | 1.2 mA at tt | 1.313 mA, not met | – | – | macro, extracted ring, transistor logic |")
@@ -99,7 +100,7 @@ class SmallTable(unittest.TestCase):
     def test_largest_of_two_values_either_order(self):
         low, high = "supply,tt,0.2,mA,configured", "supply,tt,0.5,mA,configured"
         for order in ([low, high], [high, low]):
-            chip = self.chip_with(dropped=["supply,tt,0.41287,mA,configured"], extra=order)
+            chip = self.chip_with(dropped=["supply,tt,0.41287,mA,schematic"], extra=order)
             line = self.table_line(self.build(chip)["results_readme.md"], "Supply current")
             self.assertIn("| 0.500 mA |", line)
 
@@ -122,7 +123,7 @@ class SmallTable(unittest.TestCase):
 
     def test_missing_row_fails(self):
         print("a row missing from values.csv fails")
-        chip = self.chip_with(dropped=["supply,tt,0.41287,mA,configured"])
+        chip = self.chip_with(dropped=["supply,tt,0.41287,mA,schematic"])
         with self.assertRaisesRegex(results_table.TableError, "supply has no value at tt"):
             self.build(chip)
 
@@ -139,12 +140,12 @@ class SmallTable(unittest.TestCase):
     def test_garbled_number_fails(self):
         print("a garbled number fails")
         for garbled in ("0.4x1", "", "nan"):
-            chip = self.chip_with({"supply,tt,0.41287,mA,configured": f"supply,tt,{garbled},mA,configured"})
+            chip = self.chip_with({"supply,tt,0.41287,mA,schematic": f"supply,tt,{garbled},mA,configured"})
             with self.assertRaisesRegex(results_table.TableError, "not a finite number"):
                 self.build(chip)
 
     def test_short_line_fails(self):
-        chip = self.chip_with({"supply,tt,0.41287,mA,configured": "supply,tt,0.41287"})
+        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,0.41287"})
         with self.assertRaisesRegex(results_table.TableError, "3 fields, 5 expected"):
             self.build(chip)
 
@@ -164,13 +165,13 @@ class SmallTable(unittest.TestCase):
             self.build(chip)
 
     def test_other_unit_fails(self):
-        chip = self.chip_with({"supply,tt,0.41287,mA,configured": "supply,tt,412.87,uA,configured"})
+        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,412.87,uA,configured"})
         with self.assertRaisesRegex(results_table.TableError, "'uA'"):
             self.build(chip)
 
-    def test_schematic_values_fail(self):
-        chip = self.chip_with({"supply,tt,0.41287,mA,configured": "supply,tt,0.41287,mA,schematic"})
-        with self.assertRaisesRegex(results_table.TableError, "schematic"):
+    def test_unknown_netlist_fails(self):
+        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,0.41287,mA,drawn"})
+        with self.assertRaisesRegex(results_table.TableError, "netlist 'drawn'"):
             self.build(chip)
 
     def test_missing_marker_fails(self):
@@ -218,6 +219,36 @@ class SmallTable(unittest.TestCase):
         limits.write_text(limits.read_text() + '\n[[spec]]\nname = "gain"\nfigure = "sweep.gain_db"\nmin = 50\n')
         with self.assertRaisesRegex(results_table.TableError, "chip:gain is in no line"):
             self.build()
+
+
+class SignoffValues(unittest.TestCase):
+    """values.csv as signoff wrote it: 'signoff sim signoff/kaoringstamp.toml ring --corner tt' and 'signoff run signoff/sro_ring.toml'."""
+
+    def setUp(self):
+        self.rows = results_table.read_description(results_table.DESCRIPTION, ROOT)[4]
+
+    def test_ring_bench_values(self):
+        print("reading the ring bench's values with its 30 mismatch samples")
+        path = FIXTURES / "ring_tt_values.csv"
+        values = quietly(results_table.read_values, path, "kaoringstamp", self.rows)
+        self.assertEqual(sorted(values), ["kaoringstamp:first_edge", "kaoringstamp:ratio", "kaoringstamp:ratio_mismatch"])
+        self.assertEqual(len(values["kaoringstamp:ratio_mismatch"]), 30)
+        figure = results_table.figure
+        self.assertEqual(figure(self.rows["kaoringstamp:ratio_mismatch"], values, "tt", 3, path), ("2.323 to 2.343", True))
+        self.assertEqual(figure(self.rows["kaoringstamp:ratio"], values, "tt", 3, path), ("2.333", True))
+        self.assertEqual(figure(self.rows["kaoringstamp:first_edge"], values, "tt", 1, path), ("102.6", True))
+
+    def test_ring_core_values(self):
+        path = FIXTURES / "sro_ring_values.csv"
+        values = quietly(results_table.read_values, path, "sro_ring", self.rows)
+        texts = [results_table.figure(self.rows["sro_ring:ratio"], values, corner, 3, path)[0] for corner in ("tt", "ss_cold", "ff_hot")]
+        self.assertEqual(texts, ["2.333", "2.246", "2.463"])
+
+    def test_partial_run_fails(self):
+        print("a run of the ring bench alone is not a whole table")
+        paths = {"kaoringstamp": FIXTURES / "ring_tt_values.csv", "sro_ring": FIXTURES / "sro_ring_values.csv"}
+        with self.assertRaisesRegex(results_table.TableError, "error_rms has no value at tt"):
+            quietly(results_table.build, paths, "a partial run")
 
 
 class ProjectTables(unittest.TestCase):

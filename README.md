@@ -152,7 +152,7 @@ The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at rand
 | scripts/ | synthesis onto sky130_fd_sc_hd, the one-conversion run, and the writer of the results tables with its description |
 | signoff/ | both configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossed corners, and the pictures |
-| tests/ | unit tests, their own inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | unit tests, their own inputs in tests/cases, values that signoff wrote in tests/fixtures, and the planted faults in tests/faults |
 
 conv_ctrl is simulated in two views built by `make` from the same source. The sweep bench runs the digital view: the RTL synthesized by Yosys onto generic gates and flip-flops (`scripts/synth_gates.tcl`), simulated by XSPICE's own digital models (`kaoringstamp/xspice_logic.py`). Its input loads and output stages are a few kit transistors sized from the kit-cell netlist (`kaoringstamp/pin_loads.py`), `fast` leaves through the named buf_4 as transistors, and its output delays come from the kit's Liberty at the corner (`kaoringstamp/liberty.py`). The macro bench runs the Yosys netlist on sky130_fd_sc_hd cells as transistors. The kit's cell netlists carry no junction areas, so a build step copies them with estimated junctions (`kaoringstamp/kit_cells.py`).
 
