@@ -100,13 +100,15 @@ signoff: all
 	signoff run signoff/kaoringstamp.toml
 	signoff run signoff/sro_ring.toml
 
-# The results tables of the README and the datasheet from the last sign-off's values. RUN names
-# the run that made them, for example RUN="CI on a clean clone of commit abc1234".
+# The results tables of the README and the datasheet from the last sign-off's values and report.
+# RUN names the run that made them, for example RUN="CI on a clean clone of commit abc1234".
 RUN ?=
 results:
 	$(PYTHON) scripts/results_table.py --run "$(RUN)" \
 		--values kaoringstamp=$(BUILD)/signoff/kaoringstamp/spec/values.csv \
-		--values sro_ring=$(BUILD)/signoff/sro_ring/spec/values.csv
+		--report kaoringstamp=$(BUILD)/signoff/kaoringstamp/report.json \
+		--values sro_ring=$(BUILD)/signoff/sro_ring/spec/values.csv \
+		--report sro_ring=$(BUILD)/signoff/sro_ring/report.json
 
 # The whole macro with the logic as transistors at the slow and fast corners, once, outside CI
 logic-corners: all

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -18,6 +19,11 @@ WHERE = re.compile(r"(?P<corner>[\w.+-]+)(?P<conditions>(?: \S+=\S+)*)(?: sample
 # signoff writes schematic where any block of the bench has no layout, as start_rx in the ring bench
 NETLISTS = ["layout", "schematic", "configured"]
 NOT_JUDGED = "–"
+# Item statuses of signoff's spec check, with open and pending for a row on the pending list
+ITEM_MET = {"pass": True, "fail": False, "open": False, "pending": False}
+# A stretch row gates nothing, so signoff reports it in a note of the spec check and not as an item
+STRETCH_NOTE = re.compile(r"stretch row (?P<row>[\w.+-]+), (?P<status>[^:]+): ")
+STRETCH_MET = {"met": True, "missed": False}
 MARKERS = {
     "markdown": ("<!-- results_table begin: {} -->", "<!-- results_table end: {} -->"),
     "rst": (".. results_table begin: {}", ".. results_table end: {}"),
@@ -38,6 +44,7 @@ class Row:
     named_corners: bool
     samples: int
     judged_per_corner: bool
+    stretch: bool
 
     def margin(self, value):
         bounds = [sign * (value - bar) for sign, bar in ((1, self.minimum), (-1, self.maximum)) if bar is not None]
@@ -103,7 +110,7 @@ def specification_rows(name, path, root):
         named = list(entry.get("corners", []))
         expected = named or (typical[:1] if samples else corners)
         rows[key] = Row(key, entry.get("min"), entry.get("max"), entry.get("unit", ""), tuple(expected), bool(named),
-                        samples, not benches.get(bench, {}).get("no_corners"))
+                        samples, not benches.get(bench, {}).get("no_corners"), bool(entry.get("stretch")))
     return rows
 
 
@@ -187,6 +194,64 @@ def read_values(path, name, rows):
     return values
 
 
+# Verdicts that signoff wrote
+def read_report(path, name, rows):
+    """{row key: met} of one configuration, from the spec check of its report.json."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file; it comes from 'signoff run' of the configuration {name}") from None
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: not a JSON report ({error})") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise TableError(f"{path}: not a signoff report, which holds its checks by name")
+    if report.get("name") != name:
+        raise TableError(f"{path}: the report of {report.get('name')!r}, not of the configuration {name}")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list) or not isinstance(spec.get("notes", []), list):
+        raise TableError(f"{path}: the report has no spec check with its items; "
+                         f"it must come from a whole 'signoff run' of the configuration {name}")
+
+    # Collect the items and the stretch rows' notes by row name
+    items, stretches = {}, {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"), str):
+            raise TableError(f"{path}: the spec check holds an item without a name and a status: {item!r}")
+        if item["name"] in items:
+            raise TableError(f"{path}: the spec check holds two items named {item['name']}")
+        items[item["name"]] = item
+    for note in spec.get("notes", []):
+        if isinstance(note, str) and (match := STRETCH_NOTE.match(note)):
+            stretches[match["row"]] = match["status"]
+
+    # Take each row's verdict as signoff gives it
+    verdicts = {}
+    for key, row in rows.items():
+        configuration, _, row_name = key.partition(":")
+        if configuration != name:
+            continue
+        if row_name in items:
+            status = items[row_name]["status"]
+            if status not in ITEM_MET:
+                raise TableError(f"{path}: signoff reports {row_name} as {status!r} ({items[row_name].get('text', '')}), "
+                                 f"and the table knows only {', '.join(ITEM_MET)}")
+            verdicts[key] = ITEM_MET[status]
+        elif row.stretch and row_name in stretches:
+            status = stretches[row_name].removesuffix(" on the schematic")
+            if status not in STRETCH_MET:
+                raise TableError(f"{path}: signoff reports the stretch row {row_name} as {stretches[row_name]!r}, "
+                                 f"and the table knows only {', '.join(STRETCH_MET)}")
+            verdicts[key] = STRETCH_MET[status]
+        else:
+            kind = "item or stretch note" if row.stretch else "item"
+            raise TableError(f"{path}: the spec check has no {kind} for the row {row_name}")
+    met = sum(verdicts.values())
+    print(f"results_table: {met} of {len(verdicts)} rows of {name} met in {path} (signoff {report.get('verdict')})")
+    return verdicts
+
+
 # Cells
 def number(value, decimals):
     text = f"{value:,.{decimals}f}"
@@ -223,7 +288,7 @@ def line_limit(line, rows):
 
 
 def figure(row, values, corner, decimals, origin):
-    """(text, met) of one row at one corner: the worst value, or the range of the mismatch samples."""
+    """One row at one corner: the worst value, or the range of the mismatch samples."""
     found = [value for value in values.get(row.key, []) if value.corner == corner]
     if not found:
         raise TableError(f"{origin}: {row.key.partition(':')[2]} has no value at {corner}")
@@ -233,33 +298,28 @@ def figure(row, values, corner, decimals, origin):
             raise TableError(f"{origin}: {row.key.partition(':')[2]} has {len(found)} values at {corner}, "
                              f"and {row.samples} mismatch samples are expected")
         low, high = number(min(numbers), decimals), number(max(numbers), decimals)
-        text = low if low == high else f"{low} to {high}"
-    else:
-        if any(value.sample is not None for value in found):
-            raise TableError(f"{origin}: {row.key.partition(':')[2]} has mismatch samples, and its row asks for none")
-        numbers = [min((value.number for value in found), key=row.margin)]
-        text = number(numbers[0], decimals)
-    return text, all(row.margin(value) >= 0 for value in numbers)
+        return low if low == high else f"{low} to {high}"
+    if any(value.sample is not None for value in found):
+        raise TableError(f"{origin}: {row.key.partition(':')[2]} has mismatch samples, and its row asks for none")
+    return number(min((value.number for value in found), key=row.margin), decimals)
 
 
 def cell(line, rows, values, origins, corner):
     keys = [*line.rows, *[line.stretch] * bool(line.stretch)]
     if corner not in rows[keys[0]].corners:
         return NOT_JUDGED
-    texts, met, stretch_met = [], True, True
-    for key in line.rows:
-        text, within = figure(rows[key], values, corner, line.decimals, origins[key])
-        texts.append(text)
-        met &= within
-    if line.stretch:
-        text, stretch_met = figure(rows[line.stretch], values, corner, line.decimals, origins[line.stretch])
-        if not line.rows:
-            texts.append(text)
+    texts = {key: figure(rows[key], values, corner, line.decimals, origins[key]) for key in keys}
     unit = rows[keys[0]].unit
-    text = " / ".join(texts) + f" {unit}" * bool(unit)
-    if not met:
-        return text + ", not met"
-    return text if stretch_met else text + ", stretch not met"
+    return " / ".join(texts[key] for key in line.rows or keys) + f" {unit}" * bool(unit)
+
+
+def status(line, verdicts):
+    stretch = verdicts[line.stretch] if line.stretch else True
+    if not line.rows:
+        return "stretch met" if stretch else "stretch not met"
+    if not all(verdicts[key] for key in line.rows):
+        return "not met"
+    return "met" if stretch else "met, stretch not met"
 
 
 def label(line, rows):
@@ -269,10 +329,10 @@ def label(line, rows):
     return line.label.replace("{samples}", str(*samples) if samples else "")
 
 
-def table_rows(columns, lines, rows, values, origins):
-    header = ["Row of the specification", "Limit", *columns, "Bench, view"]
+def table_rows(columns, lines, rows, values, verdicts, origins):
+    header = ["Row of the specification", "Limit", *columns, "Status", "Bench, view"]
     body = [[label(line, rows), line_limit(line, rows), *(cell(line, rows, values, origins, corner) for corner in columns),
-             line.view] for line in lines]
+             status(line, verdicts), line.view] for line in lines]
     return header, body
 
 
@@ -290,8 +350,8 @@ def rst_table(header, body, note):
     def escape(text):
         return re.sub(r"([*`|\\])", r"\\\1", text)
 
-    corners = len(header) - 3
-    widths = [30, 14, *[36 // corners] * corners, 20]
+    corners = len(header) - 4
+    widths = [28, 14, *[30 // corners] * corners, 10, 18]
     lines = [note, "", ".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header, *body]:
         lines += [f"   * - {escape(row[0])}", *(f"     - {escape(text)}" for text in row[1:])]
@@ -300,7 +360,8 @@ def rst_table(header, body, note):
 
 def note(run, form):
     script = f"``{GENERATOR}``" if form == "rst" else f"`{GENERATOR}`"
-    return f"Written by {script} from signoff's values of {run}. A dash marks a corner at which the row is not judged."
+    return (f"Written by {script} from signoff's values and verdicts of {run}. "
+            "A dash marks a corner at which the row is not judged.")
 
 
 def replace_between(text, form, table, lines, origin):
@@ -316,21 +377,23 @@ def replace_between(text, form, table, lines, origin):
     return "\n".join([*document[:first + 1], "", *lines, "", *document[last:]])
 
 
-def build(values_paths, run, root=ROOT, description=DESCRIPTION):
+def build(values_paths, report_paths, run, root=ROOT, description=DESCRIPTION):
     """{document path: new text} for every document of the description."""
     if not run.strip() or "\n" in run:
         raise TableError("the run's name is empty or holds a line break; name the run that made the values, "
                          "as in 'CI on a clean clone of commit abc1234'")
     columns, configurations, documents, lines, rows = read_description(description, root)
-    if missing := [name for name in configurations if name not in values_paths]:
-        raise TableError(f"no values.csv given for {', '.join(missing)}")
-    if stray := [name for name in values_paths if name not in configurations]:
-        raise TableError(f"{', '.join(stray)} is not a configuration of the description ({', '.join(configurations)})")
-    values, origins = {}, {}
-    for name, path in values_paths.items():
-        values |= read_values(path, name, rows)
-        origins |= {key: path for key in rows if key.startswith(f"{name}:")}
-    header, body = table_rows(columns, lines, rows, values, origins)
+    for paths, file in ((values_paths, "values.csv"), (report_paths, "report.json")):
+        if missing := [name for name in configurations if name not in paths]:
+            raise TableError(f"no {file} given for {', '.join(missing)}")
+        if stray := [name for name in paths if name not in configurations]:
+            raise TableError(f"{', '.join(stray)} is not a configuration of the description ({', '.join(configurations)})")
+    values, verdicts, origins = {}, {}, {}
+    for name in configurations:
+        values |= read_values(values_paths[name], name, rows)
+        verdicts |= read_report(report_paths[name], name, rows)
+        origins |= {key: values_paths[name] for key in rows if key.startswith(f"{name}:")}
+    header, body = table_rows(columns, lines, rows, values, verdicts, origins)
 
     written = {}
     for path, form, table in documents:
@@ -342,21 +405,28 @@ def build(values_paths, run, root=ROOT, description=DESCRIPTION):
     return written
 
 
+def paths(entries, option):
+    pairs = [entry.split("=", 1) for entry in entries]
+    if any(len(pair) != 2 for pair in pairs):
+        raise TableError(f"{option} takes CONFIGURATION=PATH")
+    if len({name for name, _ in pairs}) != len(pairs):
+        raise TableError(f"{option} names a configuration twice")
+    return {name: Path(path) for name, path in pairs}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the README's and the datasheet's results tables from signoff's values.csv.")
+    parser = argparse.ArgumentParser(description="Write the README's and the datasheet's results tables "
+                                                 "from signoff's values.csv and report.json.")
     parser.add_argument("--run", required=True, help="the run that made the values, as in 'CI on a clean clone of commit abc1234'")
     parser.add_argument("--values", action="append", default=[], metavar="CONFIGURATION=PATH",
                         help="values.csv of one configuration, for each configuration of the description")
+    parser.add_argument("--report", action="append", default=[], metavar="CONFIGURATION=PATH",
+                        help="report.json of the same run of that configuration, whose spec check says which rows are met")
     parser.add_argument("--root", type=Path, default=ROOT, help="the project's root, which holds the documents")
     parser.add_argument("--description", type=Path, default=DESCRIPTION)
     args = parser.parse_args(argv)
     try:
-        pairs = [entry.split("=", 1) for entry in args.values]
-        if any(len(pair) != 2 for pair in pairs):
-            raise TableError("--values takes CONFIGURATION=PATH")
-        if len({name for name, _ in pairs}) != len(pairs):
-            raise TableError("--values names a configuration twice")
-        written = build(dict(pairs), args.run, args.root, args.description)
+        written = build(paths(args.values, "--values"), paths(args.report, "--report"), args.run, args.root, args.description)
     except TableError as error:
         print(f"results_table: error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,8 @@
 import contextlib
 import importlib.util
 import io
+import json
+import re
 import shutil
 import tempfile
 import unittest
@@ -17,7 +19,8 @@ results_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results_table)
 
 SMALL = ["results_description.toml", "results_chip.toml", "results_chip.limits.toml", "results_ring.toml",
-         "results_readme.md", "results_datasheet.rst", "results_chip.csv", "results_ring.csv"]
+         "results_readme.md", "results_datasheet.rst", "results_chip.csv", "results_ring.csv",
+         "results_chip_report.json", "results_ring_report.json"]
 
 
 def quietly(function, *args, **keywords):
@@ -34,10 +37,17 @@ class SmallTable(unittest.TestCase):
         for name in SMALL:
             shutil.copy(CASES / name, self.folder / name)
 
-    def build(self, chip="results_chip.csv", run="CI on a clean clone of commit 0123abc"):
-        paths = {"chip": self.folder / chip, "ring": self.folder / "results_ring.csv"}
-        texts = quietly(results_table.build, paths, run, self.folder, self.folder / "results_description.toml")
+    def build(self, chip="results_chip.csv", run="CI on a clean clone of commit 0123abc", report="results_chip_report.json"):
+        values = {"chip": self.folder / chip, "ring": self.folder / "results_ring.csv"}
+        reports = {"chip": self.folder / report, "ring": self.folder / "results_ring_report.json"}
+        texts = quietly(results_table.build, values, reports, run, self.folder, self.folder / "results_description.toml")
         return {path.name: text for path, text in texts.items()}
+
+    def arguments(self):
+        folder = self.folder
+        return ["--run", "a test run", "--root", str(folder), "--description", str(folder / "results_description.toml"),
+                "--values", f"chip={folder / 'results_chip.csv'}", "--report", f"chip={folder / 'results_chip_report.json'}",
+                "--values", f"ring={folder / 'results_ring.csv'}", "--report", f"ring={folder / 'results_ring_report.json'}"]
 
     def chip_with(self, replacements=(), extra=(), dropped=()):
         """Writes a copy of the chip's values with lines replaced, added or dropped, and names it."""
@@ -45,6 +55,19 @@ class SmallTable(unittest.TestCase):
         lines = [dict(replacements).get(line, line) for line in lines if line not in dropped] + list(extra)
         (self.folder / "changed.csv").write_text("\n".join(lines) + "\n")
         return "changed.csv"
+
+    def report_with(self, change):
+        """Writes a copy of the chip's report as change leaves it, and names it."""
+        report = json.loads((CASES / "results_chip_report.json").read_text())
+        change(report)
+        (self.folder / "changed.json").write_text(json.dumps(report, indent=1))
+        return "changed.json"
+
+    def set_status(self, row, status):
+        def change(report):
+            item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == row)
+            item["status"] = status
+        return self.report_with(change)
 
     def table_line(self, text, label):
         found = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
@@ -72,21 +95,47 @@ class SmallTable(unittest.TestCase):
 
     def test_second_run_changes_nothing(self):
         print("running the script twice on the same values")
-        arguments = ["--run", "a test run", "--root", str(self.folder), "--description", str(self.folder / "results_description.toml"),
-                     "--values", f"chip={self.folder / 'results_chip.csv'}", "--values", f"ring={self.folder / 'results_ring.csv'}"]
+        arguments = self.arguments()
         self.assertEqual(quietly(results_table.main, arguments), 0)
         first = [(self.folder / name).read_text() for name in ("results_readme.md", "results_datasheet.rst")]
         self.assertEqual(quietly(results_table.main, arguments), 0)
         second = [(self.folder / name).read_text() for name in ("results_readme.md", "results_datasheet.rst")]
         self.assertEqual(first, second)
-        self.assertIn("from signoff's values of a test run.", first[0])
+        self.assertIn("from signoff's values and verdicts of a test run.", first[0])
 
-    def test_not_met_is_printed(self):
-        print("a row over its limit is printed as not met")
-        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,1.3126,mA,configured"})
-        text = self.build(chip)["results_readme.md"]
+    def test_status_follows_report(self):
+        print("the status is the report's, whatever the values and limits would give")
+        text = self.build()["results_readme.md"]
         self.assertEqual(self.table_line(text, "Supply current"),
-                         "| Supply current | 1.2 mA at tt | 1.313 mA, not met | – | – | macro, extracted ring, transistor logic |")
+                         "| Supply current | 1.2 mA at tt | 0.413 mA | – | – | not met | macro, extracted ring, transistor logic |")
+        self.assertIn("| 0 / at least 1,000 | 0 / 987 | – | – | met |", self.table_line(text, "Logic bench, failed checks / checks made"))
+        chip = self.chip_with({"supply,tt,0.41287,mA,schematic": "supply,tt,1.3126,mA,configured"})
+        line = self.table_line(self.build(chip, report=self.set_status("supply", "pass"))["results_readme.md"], "Supply current")
+        self.assertEqual(line, "| Supply current | 1.2 mA at tt | 1.313 mA | – | – | met | macro, extracted ring, transistor logic |")
+
+    def test_pending_statuses_are_not_met(self):
+        print("a row on the pending list, as open or pending, is not met")
+        for status in ("open", "pending"):
+            line = self.table_line(self.build(report=self.set_status("interval", status))["results_readme.md"],
+                                   "Interval of two conversions, error")
+            self.assertIn("| -1.73 ps | – | – | not met |", line)
+
+    def test_stretch_statuses(self):
+        print("a line's status with its stretch row met and missed")
+        def stretch(row, status):
+            def change(report):
+                notes = report["checks"]["spec"]["notes"]
+                notes[:] = [re.sub(rf"^stretch row {row}, [^:]+:", f"stretch row {row}, {status}:", note) for note in notes]
+            return self.report_with(change)
+        cases = [("error_rms_stretch", "met", "Error over 16 Start phases, rms", "| met |"),
+                 ("error_rms_stretch", "missed on the schematic", "Error over 16 Start phases, rms", "| met, stretch not met |"),
+                 ("jitter", "missed", "Accumulated ring jitter", "| stretch not met |"),
+                 ("jitter", "met on the schematic", "Accumulated ring jitter", "| stretch met |")]
+        for row, status, label, expected in cases:
+            self.assertIn(expected, self.table_line(self.build(report=stretch(row, status))["results_readme.md"], label))
+        line = self.table_line(self.build(report=self.set_status("error_rms", "fail"))["results_readme.md"],
+                               "Error over 16 Start phases, rms")
+        self.assertIn("| 6.50 ps | 1.00 ps | not met |", line)
 
     def test_worst_of_two_values_either_order(self):
         print("the worst of two values at one corner, given in either order")
@@ -94,7 +143,7 @@ class SmallTable(unittest.TestCase):
         for order in ([near, far], [far, near]):
             chip = self.chip_with(dropped=[near], extra=order)
             line = self.table_line(self.build(chip)["results_readme.md"], "Interval of two conversions, error")
-            self.assertEqual(line, "| Interval of two conversions, error | +-30 ps at tt | -31.25 ps, not met | – | – "
+            self.assertEqual(line, "| Interval of two conversions, error | +-30 ps at tt | -31.25 ps | – | – | met "
                                    "| macro, extracted ring, transistor logic |")
 
     def test_largest_of_two_values_either_order(self):
@@ -112,14 +161,76 @@ class SmallTable(unittest.TestCase):
             line = self.table_line(self.build(chip)["results_readme.md"], "Ratio, 4 fixed-seed mismatch samples")
             self.assertIn("| 2.293 to 2.315 |", line)
 
-    def test_sample_outside_limits_is_not_met(self):
+    def test_sample_outside_limits_keeps_status(self):
         chip = self.chip_with({"ratio_mismatch,tt sample 3,2.2934,,configured": "ratio_mismatch,tt sample 3,2.0412,,configured"})
         line = self.table_line(self.build(chip)["results_readme.md"], "Ratio, 4 fixed-seed mismatch samples")
-        self.assertIn("| 2.041 to 2.315, not met |", line)
+        self.assertIn("| 2.041 to 2.315 | – | – | met |", line)
+        line = self.table_line(self.build(chip, report=self.set_status("ratio_mismatch", "fail"))["results_readme.md"],
+                               "Ratio, 4 fixed-seed mismatch samples")
+        self.assertIn("| 2.041 to 2.315 | – | – | not met |", line)
 
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(results_table.TableError, "no such file"):
             self.build("absent.csv")
+
+    def test_missing_report_fails(self):
+        print("a missing report.json fails")
+        with self.assertRaisesRegex(results_table.TableError, "absent.json: no such file; it comes from 'signoff run'"):
+            self.build(report="absent.json")
+
+    def test_garbled_report_fails(self):
+        print("a garbled report.json fails")
+        for text, message in (('{"name": "chip", "checks": {', "not a JSON report"), ("", "not a JSON report"),
+                              ("[1, 2]", "not a signoff report"), ('{"name": "chip", "checks": []}', "not a signoff report")):
+            (self.folder / "garbled.json").write_text(text)
+            with self.assertRaisesRegex(results_table.TableError, message):
+                self.build(report="garbled.json")
+
+    def test_report_without_spec_check_fails(self):
+        print("a report without the spec check fails")
+        with self.assertRaisesRegex(results_table.TableError, "no spec check"):
+            self.build(report=self.report_with(lambda report: report["checks"].pop("spec")))
+        with self.assertRaisesRegex(results_table.TableError, "no spec check"):
+            self.build(report=self.report_with(lambda report: report["checks"]["spec"].pop("items")))
+
+    def test_row_missing_from_report_fails(self):
+        print("a row without its item in the report fails")
+        def drop(report):
+            spec = report["checks"]["spec"]
+            spec["items"] = [item for item in spec["items"] if item["name"] != "supply"]
+        with self.assertRaisesRegex(results_table.TableError, "no item for the row supply"):
+            self.build(report=self.report_with(drop))
+
+    def test_stretch_row_missing_from_report_fails(self):
+        def drop(report):
+            spec = report["checks"]["spec"]
+            spec["notes"] = [note for note in spec["notes"] if not note.startswith("stretch row jitter,")]
+        with self.assertRaisesRegex(results_table.TableError, "no item or stretch note for the row jitter"):
+            self.build(report=self.report_with(drop))
+
+    def test_unknown_status_fails(self):
+        print("an unknown status fails, as does a row that signoff could not measure")
+        for status in ("waived", "error", "PASS", ""):
+            with self.assertRaisesRegex(results_table.TableError, f"reports supply as '{status}'"):
+                self.build(report=self.set_status("supply", status))
+
+    def test_unknown_stretch_status_fails(self):
+        def change(report):
+            notes = report["checks"]["spec"]["notes"]
+            notes[:] = [note.replace("stretch row jitter, met:", "stretch row jitter, not measured:") for note in notes]
+        with self.assertRaisesRegex(results_table.TableError, "stretch row jitter as 'not measured'"):
+            self.build(report=self.report_with(change))
+
+    def test_item_without_status_fails(self):
+        def change(report):
+            report["checks"]["spec"]["items"][0].pop("status")
+        with self.assertRaisesRegex(results_table.TableError, "item without a name and a status"):
+            self.build(report=self.report_with(change))
+
+    def test_report_of_other_configuration_fails(self):
+        print("the report of another configuration fails")
+        with self.assertRaisesRegex(results_table.TableError, "the report of 'ring', not of the configuration chip"):
+            self.build(report="results_ring_report.json")
 
     def test_missing_row_fails(self):
         print("a row missing from values.csv fails")
@@ -179,9 +290,7 @@ class SmallTable(unittest.TestCase):
         readme = self.folder / "results_readme.md"
         readme.write_text(readme.read_text().replace("<!-- results_table end: results -->\n", ""))
         before = (self.folder / "results_datasheet.rst").read_text()
-        arguments = ["--run", "a test run", "--root", str(self.folder), "--description", str(self.folder / "results_description.toml"),
-                     "--values", f"chip={self.folder / 'results_chip.csv'}", "--values", f"ring={self.folder / 'results_ring.csv'}"]
-        self.assertEqual(quietly(results_table.main, arguments), 1)
+        self.assertEqual(quietly(results_table.main, self.arguments()), 1)
         self.assertEqual((self.folder / "results_datasheet.rst").read_text(), before)
         with self.assertRaisesRegex(results_table.TableError, "results_table end: results -->' is there 0 times"):
             self.build()
@@ -210,8 +319,21 @@ class SmallTable(unittest.TestCase):
             self.build(run=" ")
 
     def test_missing_configuration_fails(self):
+        reports = {"chip": self.folder / "results_chip_report.json", "ring": self.folder / "results_ring_report.json"}
         with self.assertRaisesRegex(results_table.TableError, "no values.csv given for ring"):
-            quietly(results_table.build, {"chip": self.folder / "results_chip.csv"}, "a test run", self.folder,
+            quietly(results_table.build, {"chip": self.folder / "results_chip.csv"}, reports, "a test run", self.folder,
+                    self.folder / "results_description.toml")
+
+    def test_missing_report_option_fails(self):
+        print("a configuration without its --report fails")
+        arguments = self.arguments()
+        del arguments[arguments.index("--report") + 2:arguments.index("--report") + 4]
+        before = (self.folder / "results_readme.md").read_text()
+        self.assertEqual(quietly(results_table.main, arguments), 1)
+        self.assertEqual((self.folder / "results_readme.md").read_text(), before)
+        values = {"chip": self.folder / "results_chip.csv", "ring": self.folder / "results_ring.csv"}
+        with self.assertRaisesRegex(results_table.TableError, "no report.json given for ring"):
+            quietly(results_table.build, values, {"chip": self.folder / "results_chip_report.json"}, "a test run", self.folder,
                     self.folder / "results_description.toml")
 
     def test_row_without_line_fails(self):
@@ -222,7 +344,8 @@ class SmallTable(unittest.TestCase):
 
 
 class SignoffValues(unittest.TestCase):
-    """values.csv as signoff wrote it: 'signoff sim signoff/kaoringstamp.toml ring --corner tt' and 'signoff run signoff/sro_ring.toml'."""
+    """values.csv and report.json as signoff wrote them: 'signoff sim signoff/kaoringstamp.toml ring --corner tt' and
+    'signoff run signoff/sro_ring.toml'."""
 
     def setUp(self):
         self.rows = results_table.read_description(results_table.DESCRIPTION, ROOT)[4]
@@ -234,21 +357,27 @@ class SignoffValues(unittest.TestCase):
         self.assertEqual(sorted(values), ["kaoringstamp:first_edge", "kaoringstamp:ratio", "kaoringstamp:ratio_mismatch"])
         self.assertEqual(len(values["kaoringstamp:ratio_mismatch"]), 30)
         figure = results_table.figure
-        self.assertEqual(figure(self.rows["kaoringstamp:ratio_mismatch"], values, "tt", 3, path), ("2.323 to 2.343", True))
-        self.assertEqual(figure(self.rows["kaoringstamp:ratio"], values, "tt", 3, path), ("2.333", True))
-        self.assertEqual(figure(self.rows["kaoringstamp:first_edge"], values, "tt", 1, path), ("102.6", True))
+        self.assertEqual(figure(self.rows["kaoringstamp:ratio_mismatch"], values, "tt", 3, path), "2.323 to 2.343")
+        self.assertEqual(figure(self.rows["kaoringstamp:ratio"], values, "tt", 3, path), "2.333")
+        self.assertEqual(figure(self.rows["kaoringstamp:first_edge"], values, "tt", 1, path), "102.6")
 
     def test_ring_core_values(self):
         path = FIXTURES / "sro_ring_values.csv"
         values = quietly(results_table.read_values, path, "sro_ring", self.rows)
-        texts = [results_table.figure(self.rows["sro_ring:ratio"], values, corner, 3, path)[0] for corner in ("tt", "ss_cold", "ff_hot")]
+        texts = [results_table.figure(self.rows["sro_ring:ratio"], values, corner, 3, path) for corner in ("tt", "ss_cold", "ff_hot")]
         self.assertEqual(texts, ["2.333", "2.246", "2.463"])
+
+    def test_ring_core_report(self):
+        print("reading the ring_core row's verdict from a real report.json")
+        verdicts = quietly(results_table.read_report, FIXTURES / "sro_ring_report.json", "sro_ring", self.rows)
+        self.assertEqual(verdicts, {"sro_ring:ratio": True})
 
     def test_partial_run_fails(self):
         print("a run of the ring bench alone is not a whole table")
         paths = {"kaoringstamp": FIXTURES / "ring_tt_values.csv", "sro_ring": FIXTURES / "sro_ring_values.csv"}
+        reports = {"kaoringstamp": CASES / "results_kaoringstamp_report.json", "sro_ring": FIXTURES / "sro_ring_report.json"}
         with self.assertRaisesRegex(results_table.TableError, "error_rms has no value at tt"):
-            quietly(results_table.build, paths, "a partial run")
+            quietly(results_table.build, paths, reports, "a partial run")
 
 
 class ProjectTables(unittest.TestCase):
@@ -264,16 +393,18 @@ class ProjectTables(unittest.TestCase):
     def test_whole_table_from_made_up_run(self):
         print("both documents' tables from a made-up run of every row")
         paths = {"kaoringstamp": CASES / "results_kaoringstamp.csv", "sro_ring": CASES / "results_sro_ring.csv"}
-        written = quietly(results_table.build, paths, "a made-up run")
+        reports = {"kaoringstamp": CASES / "results_kaoringstamp_report.json", "sro_ring": CASES / "results_sro_ring_report.json"}
+        written = quietly(results_table.build, paths, reports, "a made-up run")
         readme, datasheet = written[ROOT / "README.md"], written[ROOT / "doc/datasheet.rst"]
         _, _, _, lines, _ = results_table.read_description(results_table.DESCRIPTION, ROOT)
         for line in lines:
             self.assertEqual(sum(row.startswith(f"| {line.label.replace('{samples}', '30')} |") for row in readme.splitlines()), 1)
             self.assertEqual(datasheet.count(f"   * - {line.label.replace('{samples}', '30')}\n"), 1)
-        self.assertIn("| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.298 to 2.351 | – | – | ring, extracted |", readme)
-        self.assertIn("| Model against transistors, largest of 16 phases | 3 ps at tt | 3.41 ps, not met | – | – |", readme)
-        self.assertIn("| Ten-cycle conversion, Start to done | 400 ns at ss_cold | – | 216.4 ns | – |", readme)
-        self.assertIn("| Accumulated ring jitter, estimate from .noise | 5 ps, stretch | 2.87 ps | 3.30 ps | 5.12 ps, stretch not met |", readme)
+        self.assertIn("| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.298 to 2.351 | – | – | met | ring, extracted |", readme)
+        self.assertIn("| Model against transistors, largest of 16 phases | 3 ps at tt | 3.41 ps | – | – | not met |", readme)
+        self.assertIn("| Ten-cycle conversion, Start to done | 400 ns at ss_cold | – | 216.4 ns | – | met |", readme)
+        self.assertIn("| Accumulated ring jitter, estimate from .noise | 5 ps, stretch | 2.87 ps | 3.30 ps | 5.12 ps | stretch not met |", readme)
+        self.assertIn("| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 2.10 ps | 4.01 ps | 0.91 ps | met |", readme)
 
         # Check that only the lines between the markers change
         for path, text in written.items():

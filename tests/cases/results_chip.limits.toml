@@ -66,3 +66,10 @@ name = "logic_checks"
 figure = "logic.checks"
 min = 1000
 corners = ["tt"]
+
+[[spec]]
+name = "jitter"
+figure = "sweep.jitter_ps"
+max = 5
+unit = "ps"
+stretch = true

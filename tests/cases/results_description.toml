@@ -51,3 +51,9 @@ label = "Logic bench, failed checks / checks made"
 rows = ["chip:logic_failures", "chip:logic_checks"]
 decimals = 0
 view = "logic, model around the RTL in Icarus"
+
+[[line]]
+label = "Accumulated ring jitter"
+stretch = "chip:jitter"
+decimals = 2
+view = "sweep, extracted ring, digital logic"

@@ -128,7 +128,7 @@ The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_s
 
 `make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
 
-After a full sign-off, `make results RUN="CI on a clean clone of commit abc1234"` writes the results tables of this README and of the datasheet from `build/signoff/kaoringstamp/spec/values.csv` and `build/signoff/sro_ring/spec/values.csv`, naming the run as RUN gives it. It changes only the lines between each table's marker comments, and it stops without writing anything if a row, a corner or a mismatch sample is missing or a value cannot be read. The wording of each line is in `scripts/results_table.toml`, and its limits come from the configurations.
+After a full sign-off, `make results RUN="CI on a clean clone of commit abc1234"` writes the results tables of this README and of the datasheet from `spec/values.csv` and `report.json` in `build/signoff/kaoringstamp/` and `build/signoff/sro_ring/`, naming the run as RUN gives it. The figures come from values.csv, and each line's status is the verdict of signoff's spec check in report.json. It changes only the lines between each table's marker comments, and it stops without writing anything if a row, a corner or a mismatch sample is missing, a value cannot be read, or the report gives a row no verdict or one it does not know. The wording of each line is in `scripts/results_table.toml`, and its limits come from the configurations.
 
 Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
 
