@@ -70,28 +70,28 @@ The results table holds signoff's figures of one CI run (`.ci/run` on a clean cl
 
 Hand-written from the CI run on a clean clone of commit bea338c, until `scripts/results_table.py` writes this table from a full CI run. The model, logic and flow rows are new in that run, and its transistor figures are the same as in the run before it.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench, view |
-|---|---|---|---|---|---|
-| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 1.93 ps | 4.43 ps | 0.85 ps | sweep, extracted ring, digital logic |
-| Error over 16 Start phases, peak | 30 ps | 5.62 ps | 7.44 ps | 1.65 ps | sweep, extracted ring, digital logic |
-| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | sweep, extracted ring, digital logic |
-| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215.3 ns | 215.7 ns | 215.1 ns | sweep, extracted ring, digital logic |
-| Ratio f_H / f_L | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | ring, extracted |
-| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.323 to 2.343 | | | ring, extracted |
-| Ratio, the ring alone (ring_core) | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | ring_core, extracted |
-| First ring edge after Start | 200 ps | 102.6 ps | 180.0 ps | 64.9 ps | ring, extracted |
-| Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
-| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | macro, extracted ring, transistor logic |
-| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | jitter, schematic stage with extracted wiring |
-| Model against transistors, largest of 16 phases | 3 ps at tt | 4.88 ps, not met (phase 5; the other 15 within 2.03 ps) | 2.03 ps | 2.49 ps | sweep, model against extracted ring and digital logic |
-| Interval after a first Start held over re-arm, error | +-30 ps at tt | -2.60 ps | | | macro, extracted ring, transistor logic |
-| Ring edges from re-arm to the second Start, first Start held over re-arm | 0 at tt | 0 | | | macro, extracted ring, transistor logic |
-| Ring edges after re-arm, second Start rising during the conversion and falling after re-arm | 0 | 0 | 0 | 0 | sweep, extracted ring, digital logic |
-| Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | logic, model around the RTL in Icarus |
-| Unknown output bits after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Routing violations of the logic | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd |
-| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
-| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Status | Bench, view |
+|---|---|---|---|---|---|---|
+| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 1.93 ps | 4.43 ps | 0.85 ps | met | sweep, extracted ring, digital logic |
+| Error over 16 Start phases, peak | 30 ps | 5.62 ps | 7.44 ps | 1.65 ps | met | sweep, extracted ring, digital logic |
+| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | met | sweep, extracted ring, digital logic |
+| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215.3 ns | 215.7 ns | 215.1 ns | met | sweep, extracted ring, digital logic |
+| Ratio f_H / f_L | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | met | ring, extracted |
+| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.323 to 2.343 | | | met | ring, extracted |
+| Ratio, the ring alone (ring_core) | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | met | ring_core, extracted |
+| First ring edge after Start | 200 ps | 102.6 ps | 180.0 ps | 64.9 ps | met | ring, extracted |
+| Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | met | macro, extracted ring, transistor logic |
+| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | met | macro, extracted ring, transistor logic |
+| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | stretch met | jitter, schematic stage with extracted wiring |
+| Model against transistors, largest of 16 phases | 3 ps at tt | 4.88 ps (phase 5; the other 15 within 2.03 ps) | 2.03 ps | 2.49 ps | not met | sweep, model against extracted ring and digital logic |
+| Interval after a first Start held over re-arm, error | +-30 ps at tt | -2.60 ps | | | met | macro, extracted ring, transistor logic |
+| Ring edges from re-arm to the second Start, first Start held over re-arm | 0 at tt | 0 | | | met | macro, extracted ring, transistor logic |
+| Ring edges after re-arm, second Start rising during the conversion and falling after re-arm | 0 | 0 | 0 | 0 | met | sweep, extracted ring, digital logic |
+| Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | met | logic, model around the RTL in Icarus |
+| Unknown output bits after reset | 0 | 0 | | | met | logic, RTL in Icarus |
+| Routing violations of the logic | 0 | 0 | | | met | flow, stock OpenROAD flow on sky130hd |
+| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | met | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
+| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | met | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
 
 <!-- results_table end: results -->
 
