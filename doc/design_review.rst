@@ -26,7 +26,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
      - The decoding ends on the tenth ring residue, taken at the middle of its interval, so the step is beta1^10 T_L, 0.6 ps at a ratio of 2.35.
-     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes 15 of the 16 phases at tt within 2.03 ps of the transistors and phase 5 4.88 ps away, against the 3 ps of the specification, so that row stays open (see Records). At ss_cold and ff_hot, where the row is printed and not judged, every phase agrees within 2.03 and 2.49 ps (CI). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
+     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes every one of the 16 phases within 1.57 ps of the transistors at tt, against the 3 ps of the specification, and within 1.63 and 1.32 ps at ss_cold and ff_hot, where the row is printed and not judged (``signoff sim`` of the sweep at each corner, with the timing path as transistors, D9). Before D9 phase 5 stood 4.88 ps away at tt (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
    * - R4
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
@@ -117,6 +117,16 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious for the user
      - The datasheet states the offset's sensitivity to supply and temperature, and the supply difference between the two conversions of a measurement that keeps the 12 ps.
      - ``make sensitivity``: one conversion (phase 0) at 1.75, 1.80 and 1.85 V and at -30, 27 and 85 C at tt, extracted ring. Each calibrated at its own setting, the offset moves by 1.47 ps per mV and -0.90 ps per C. With the calibration held at 1.8 V and 27 C it moves by -23.6 ps per mV and 9.96 ps per C, because the ring's frequency moves by about 0.1% per mV and the decoding weighs about 28 ns of ring running with the calibrated period. In the datasheet.
+   * - D9
+     - XSPICE's analog-to-digital bridge sees a crossing only at an accepted time point, so on the 10 ps largest step it passed each clock edge on to the logic 0 to 10 ps late at random, and every switch of ``fast`` with it. The first switch to slow of sweep phase 5 at tt fell 6.6 ps late, which moved that conversion by about 3.8 ps and left the model row at 4.88 ps against 3 ps. The same lag carried about a third of the variance of the 1.93 ps rms at tt.
+     - serious
+     - The timing path from ref_buf's and ring_buf's outputs to ``fast`` runs as kit-cell transistors in every conversion bench, clocked straight from the buffers: the two dfrtp_1 that hold flag_ref and flag_ring, the xor2_1, the o21ai_0 with the nand2_1 on its input, and the named buf_4, cut from the synthesized netlist by the build. The digital gates keep their own copies of both flags for the counters and the state, and feed the path's data, reset and test inputs through bridges that settle half a period or more before the clocks. The model's block runs switch the ring through the same cells.
+     - ``sweep``, which prints the delay of each conversion's first switch to slow after R_0 (from ref_buf's output crossing) and first switch back after E_0 (from ring_buf's output crossing). Side by side at tt on one machine, ``signoff sim signoff/kaoringstamp.toml sweep --corner tt`` on the landed bench (24adea3, with those three nodes saved) and on this one: the first switch to slow took 829.41 to 837.34 ps (7.94 ps spread) and now 597.39 to 598.00 ps (0.61 ps), the first switch back 830.04 to 839.71 ps (9.67 ps) and now 630.75 to 631.21 ps (0.46 ps). The sweep's error went from 1.93 to 0.86 ps rms and from 5.62 to 1.56 ps peak at tt, from 4.43 to 4.00 ps and 7.44 to 7.05 ps at ss_cold, and from 0.85 to 0.41 ps and 1.65 to 0.85 ps at ff_hot. The model row went from 4.88 to 1.57 ps at tt, 2.03 to 1.63 ps at ss_cold and 2.49 to 1.32 ps at ff_hot. The remaining spread of the switch to slow follows the Start pulse: a long one leaves start_level high, which sits on the nand2_1 in front of the o21ai_0, and those conversions switch 0.5 ps later at tt and 0.9 ps later at ss_cold. One conversion now costs 1.21 times the landed one (413 against 342 CPU seconds for phase 5 at tt, started together).
+   * - T4
+     - A budget of 1 ps of spread over all switches of a conversion fails by construction: a rising and a falling flag_ref, and the XOR's two arcs, differ by tens of picoseconds.
+     - minor
+     - The spread is budgeted for one switch across the 16 conversions, and the model takes one latency for each side and each direction of the flag that moved.
+     - ``sweep``, the spread printed above, and the four latencies of the block runs, each over 8 switches. At tt the switch to slow takes 598.1 ps with flag_ref rising and 624.8 ps with it falling, and the switch back 630.9 ps with flag_ring rising and 699.5 ps with it falling, each within 1.2 ps over its 8 switches. At ss_cold the four are 990.5, 1052.8, 1079.8 and 1237.2 ps, and at ff_hot 450.2, 461.5, 466.9 and 503.3 ps.
 
 Records
 -------
@@ -208,5 +218,5 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. First cu
      - -2.35
      - 4.43
 
-The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps.
+The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps. With the timing path as transistors (D9) and the model taking one latency for each side and each direction of the flag, from block runs that switch the ring through the same cells, every phase agrees within 1.57 ps at tt, the mean difference being +1.00 ps. The steps are now timed from the crossing of ``fast`` itself rather than from the bridge's ramp.
 

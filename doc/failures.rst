@@ -109,7 +109,7 @@ The first model put each ring edge exactly at its target phase when it fired. A 
 
 Model against transistors at one phase
 --------------------------------------
-At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run, and the row stays open.
+At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run. These three attempts changed only the model, on a bench whose switches moved at random, so they do not show the row out of reach. The cause was removed in the bench: the cells from the clock buffers to ``fast`` now run as transistors, clocked straight from the buffers, and the first switch of each side spreads over 0.61 and 0.46 ps across the 16 conversions at tt, where it spread over 7.9 and 9.7 ps. The model takes a latency for each side and each direction of the flag that moved, because they differ by up to 69 ps at tt, and every phase then agrees within 1.57 ps at tt (design review, D9 and T4).
 
 Model ran out of memory on long records
 ---------------------------------------

@@ -24,32 +24,32 @@
 `define KAORINGSTAMP_PARAMETERS_SVH
 
 `define KAORINGSTAMP_PARAMETERS \
-    parameter real F_HIGH = 0.621981, \
-    parameter real F_LOW = 0.266538, \
-    parameter real DUTY_HIGH = 0.489675, \
-    parameter real DUTY_LOW = 0.495247, \
-    parameter real PHASE_START = -0.159363, \
-    parameter real STEP_SLOW_0 = 0.213885, \
-    parameter real STEP_SLOW_C1 = -0.000104896, \
-    parameter real STEP_SLOW_S1 = 0.000611347, \
-    parameter real STEP_SLOW_C2 = -5.08377e-06, \
-    parameter real STEP_SLOW_S2 = 4.96292e-05, \
-    parameter real STEP_FAST_0 = -0.22118, \
-    parameter real STEP_FAST_C1 = -1.79789e-05, \
-    parameter real STEP_FAST_S1 = 4.08332e-06, \
-    parameter real STEP_FAST_C2 = -3.98706e-06, \
-    parameter real STEP_FAST_S2 = 1.23452e-05, \
+    parameter real F_HIGH = 0.621991, \
+    parameter real F_LOW = 0.26656, \
+    parameter real DUTY_HIGH = 0.48963, \
+    parameter real DUTY_LOW = 0.495178, \
+    parameter real PHASE_START = -0.159607, \
+    parameter real STEP_SLOW_0 = 0.140822, \
+    parameter real STEP_SLOW_C1 = 0.000253468, \
+    parameter real STEP_SLOW_S1 = 0.000661867, \
+    parameter real STEP_SLOW_C2 = 3.13833e-05, \
+    parameter real STEP_SLOW_S2 = 4.29757e-05, \
+    parameter real STEP_FAST_0 = -0.147772, \
+    parameter real STEP_FAST_C1 = -9.75004e-06, \
+    parameter real STEP_FAST_S1 = -4.80748e-06, \
+    parameter real STEP_FAST_C2 = 8.94366e-05, \
+    parameter real STEP_FAST_S2 = 5.84944e-05, \
     parameter real NOISE_HIGH = 0.0, \
     parameter real NOISE_LOW = 0.0, \
-    parameter real REF_DELAY_RISE = 0.141979, \
-    parameter real REF_DELAY_FALL = 0.143745, \
+    parameter real REF_DELAY_RISE = 0.142001, \
+    parameter real REF_DELAY_FALL = 0.143672, \
     parameter real INPUT_DELAY = 0.01, \
-    parameter real SLOW_DELAY_FLAG_RISE = 0.6, \
-    parameter real SLOW_DELAY_FLAG_FALL = 0.6, \
-    parameter real FAST_DELAY_FLAG_RISE = 0.6, \
-    parameter real FAST_DELAY_FLAG_FALL = 0.6, \
-    parameter real ARM_DELAY = 0.372045, \
-    parameter real RUN_DELAY = 0.318322
+    parameter real SLOW_DELAY_FLAG_RISE = 0.598067, \
+    parameter real SLOW_DELAY_FLAG_FALL = 0.624758, \
+    parameter real FAST_DELAY_FLAG_RISE = 0.630868, \
+    parameter real FAST_DELAY_FLAG_FALL = 0.699486, \
+    parameter real ARM_DELAY = 0.372048, \
+    parameter real RUN_DELAY = 0.318415
 
 `define KAORINGSTAMP_OVERRIDES \
     .F_HIGH(F_HIGH), \
