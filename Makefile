@@ -128,8 +128,8 @@ inl nutt calibration: all
 # The ring at the flow's slow and fast Liberty corners, for the ring periods of flow/constraint.sdc, once, outside CI
 timing-corners: all
 	mkdir -p $(BUILD)/records
-	for corner in lib_slow lib_fast; do \
-		signoff sim benches/timing_corners.toml ring --corner $$corner --samples 0 2>&1 | tee $(BUILD)/records/ring.$$corner.log || exit 1; \
+	for corner in lib_slow lib_slow_hot lib_fast; do \
+		signoff sim benches/timing_corners.toml ring_clock --corner $$corner --samples 0 2>&1 | tee $(BUILD)/records/ring_clock.$$corner.log || exit 1; \
 	done
 
 # One conversion at two supplies and two temperatures around typical, once, outside CI, and the
