@@ -12,6 +12,8 @@ GATES = {"$_AND_": "d_and", "$_NAND_": "d_nand", "$_OR_": "d_or", "$_NOR_": "d_n
 # Flip-flops: clock edge, reset or set polarity, and the value that it forces
 FLOPS = {f"$_DFF_{clock}{polarity}{value}_": (clock, polarity, value)
          for clock in "PN" for polarity in "PN" for value in "01"}
+# Flip-flops without reset or set: clock edge
+PLAIN_FLOPS = {f"$_DFF_{clock}_": clock for clock in "PN"}
 MODELS = """.model logic_gate_and d_and(rise_delay=1p fall_delay=1p input_load=0)
 .model logic_gate_nand d_nand(rise_delay=1p fall_delay=1p input_load=0)
 .model logic_gate_or d_or(rise_delay=1p fall_delay=1p input_load=0)
@@ -89,6 +91,9 @@ def convert(module, top, header, kept):
             force = net(pins["R"]) if polarity == "P" else invert(net(pins["R"]))
             set_pin, reset_pin = (force, "NULL") if value == "1" else ("NULL", force)
             lines.append(f"{name} {net(pins['D'])} {edge} {set_pin} {reset_pin} {net(pins['Q'])} NULL logic_gate_flop")
+        elif kind in PLAIN_FLOPS:
+            edge = net(pins["C"]) if PLAIN_FLOPS[kind] == "P" else invert(net(pins["C"]))
+            lines.append(f"{name} {net(pins['D'])} {edge} NULL NULL {net(pins['Q'])} NULL logic_gate_flop")
         else:
             raise ConversionError(f"cell {label} is a {kind}, which has no XSPICE mapping here")
 

@@ -23,7 +23,8 @@ module conv_ctrl (
   logic flag_ref_late;
   logic flag_ring;
   logic test_mode;
-  logic [5:0] ring_count;
+  logic [5:0] snapshot_rise;
+  logic [5:0] snapshot_fall;
   logic div_raw;
   logic fast_logic;
 
@@ -39,7 +40,8 @@ module conv_ctrl (
       .run        (run),
       .test       (test),
       .flag_ring  (flag_ring),
-      .ring_count (ring_count),
+      .snapshot_rise(snapshot_rise),
+      .snapshot_fall(snapshot_fall),
       .flag_ref   (flag_ref),
       .flag_ref_late(flag_ref_late),
       .clear      (clear),
@@ -56,7 +58,8 @@ module conv_ctrl (
       .ring_rst  (ring_rst),
       .flag_ref  (flag_ref_late),
       .flag_ring (flag_ring),
-      .ring_count(ring_count),
+      .snapshot_rise(snapshot_rise),
+      .snapshot_fall(snapshot_fall),
       .divided   (div_raw)
   );
 
@@ -95,7 +98,8 @@ module ref_side (
     input  logic       run,
     input  logic       test,
     input  logic       flag_ring,
-    input  logic [5:0] ring_count,
+    input  logic [5:0] snapshot_rise,
+    input  logic [5:0] snapshot_fall,
     output logic       flag_ref,
     output logic       flag_ref_late,
     output logic       clear,
@@ -121,6 +125,12 @@ module ref_side (
   logic run_meta, flag_ring_meta, test_meta, test_sync;
   logic [3:0] cycle;
   logic [2:0] ref_count;
+  logic [5:0] ring_last;
+  logic [5:0] ring_now;
+
+  // Ring count before E_i, from the snapshot that flag_ring froze in this cycle. Cycle 0 counts
+  // from the release, so the count before it starts at -1.
+  assign ring_now = flag_ref ? snapshot_rise : snapshot_fall;
 
   // First flip-flops of each hand-over on the falling edge, so a metastable one has half a period
   always_ff @(negedge clk_ref or negedge rst_n)
@@ -147,6 +157,7 @@ module ref_side (
       flag_ref    <= 1'b0;
       cycle       <= '0;
       ref_count   <= '0;
+      ring_last   <= '0;
       count_ring  <= '0;
       count_ref   <= '0;
       count_valid <= 1'b0;
@@ -176,6 +187,7 @@ module ref_side (
           flag_ref  <= 1'b1;
           cycle     <= '0;
           ref_count <= '0;
+          ring_last <= '1;
           state     <= CONVERT;
         end
 
@@ -187,8 +199,10 @@ module ref_side (
           ring_rst <= 1'b1;
           state    <= HOLD;
         end else if (flag_ref == flag_ring_meta) begin
-          // R_(i+1) ends cycle i; the ring count loads one ring edge after E_i, at least 5 ns earlier
-          count_ring  <= ring_count;
+          // R_(i+1) ends cycle i. The snapshot froze at E_i, more than half a period ago, and
+          // the edges after E_(i-1) are its difference from the one before.
+          count_ring  <= ring_now - ring_last;
+          ring_last   <= ring_now;
           count_ref   <= ref_count + 3'd1;
           count_valid <= 1'b1;
           ref_count   <= '0;
@@ -224,43 +238,46 @@ module ref_side (
 
 endmodule
 
-// Ring domain: flag hand-over and ring counter, reset while the ring is held
+// Ring domain: flag hand-over, free-running ring counter and its snapshots, reset while the ring is held
 module ring_side (
     input  logic       ring_clk,
     input  logic       ring_rst,
     input  logic       flag_ref,
     output logic       flag_ring,
-    output logic [5:0] ring_count,
+    output logic [5:0] snapshot_rise,
+    output logic [5:0] snapshot_fall,
     output logic       divided
 );
 
   logic flag_ref_meta;
-  logic flag_ring_last;
   logic [5:0] edges;
 
   always_ff @(negedge ring_clk or posedge ring_rst)
     if (ring_rst) flag_ref_meta <= 1'b0;
     else flag_ref_meta <= flag_ref;
 
-  // E_i is the edge at which flag_ring takes the new flag
+  // E_i is the edge at which flag_ring takes the new flag. Only flag_ring reads flag_ref_meta,
+  // so that one flip-flop alone decides E_i.
   always_ff @(posedge ring_clk or posedge ring_rst)
-    if (ring_rst) {flag_ring, flag_ring_last} <= 2'b00;
-    else {flag_ring, flag_ring_last} <= {flag_ref_meta, flag_ring};
+    if (ring_rst) flag_ring <= 1'b0;
+    else flag_ring <= flag_ref_meta;
 
-  // Close cycle i one edge after E_i. The half period after the falling-edge flip-flop
-  // leaves no room for the counter's logic at 1.1 GHz, so only flag_ring reads it.
+  // Rising ring edges since the release, modulo 64
   always_ff @(posedge ring_clk or posedge ring_rst)
-    if (ring_rst) begin
-      edges      <= '0;
-      ring_count <= '0;
-    end else if (flag_ring != flag_ring_last) begin
-      ring_count <= edges;
-      edges      <= 6'd1;
-    end else begin
-      edges <= edges + 6'd1;
-    end
+    if (ring_rst) edges <= '0;
+    else edges <= edges + 6'd1;
 
-  // In test mode no flag moves, so the free-running count divides the ring by 16
+  // Each snapshot follows the count one edge behind while flag_ring is at one level, and from
+  // E_i, the edge at which flag_ring leaves that level, holds the count before E_i until the
+  // flag returns. Nothing compares two flags or restarts the counter, so no ring path is deeper
+  // than the counter's increment. The snapshots have no reset, so that each bit maps to an
+  // enable flip-flop whose enable setup is shorter than a multiplexer and a data setup; every
+  // snapshot is loaded at E_i before the reference side reads it.
+  always_ff @(posedge ring_clk)
+    if (flag_ring) snapshot_fall <= edges;
+    else snapshot_rise <= edges;
+
+  // In test mode no flag moves, so the count from the release divides the ring by 16
   assign divided = edges[3];
 
 endmodule

@@ -45,6 +45,19 @@ class XspiceTest(unittest.TestCase):
         self.assertRegex(text, rf"n11 {clock} NULL ({'|'.join(reset)}) n12 NULL logic_gate_flop")
         self.assertRegex(text, rf"n12 clk ({'|'.join(reset)}) NULL n7 NULL logic_gate_flop")
 
+    def test_plain_flops(self):
+        print("xspice_logic: a flop without reset has neither set nor reset, and a falling one an inverted clock")
+        module = json.loads(json.dumps(self.module))
+        module["cells"]["flop_neg"]["type"] = "$_DFF_N_"
+        del module["cells"]["flop_neg"]["connections"]["R"]
+        module["cells"]["flop_set"]["type"] = "$_DFF_P_"
+        del module["cells"]["flop_set"]["connections"]["R"]
+        text = self.convert(module)
+        clock = re.search(r"^a\S+ clk (\S+) logic_gate_inverter$", text, re.M)[1]
+        self.assertRegex(text, rf"n11 {clock} NULL NULL n12 NULL logic_gate_flop")
+        self.assertRegex(text, r"n12 clk NULL NULL n7 NULL logic_gate_flop")
+        self.assertEqual(len(re.findall(r"NULL NULL \S+ NULL logic_gate_flop$", text, re.M)), 2)
+
     def test_kept_cell_drives_its_port(self):
         print("xspice_logic: the port that the kept cell drives takes the net on the cell's input")
         text = self.convert()
