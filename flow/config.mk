@@ -19,15 +19,19 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe*
 
 # Timing corners
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Adders go to ABC with the rest of the logic. The kit's full and half adder cells make a
+# ripple chain, about 0.4 ns a bit at ss_n40C_1v60, which the ring counter cannot afford.
+export ADDER_MAP_FILE =
 
 # ABC takes the fast corner's ring period, not the 10 ns of clk_ref
 export ABC_CLOCK_PERIOD_IN_PS = 1090
 
 # Floorplan and placement
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.70
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_driver.tcl
 
 # Timing repair after the clock tree, with the port constraints read again

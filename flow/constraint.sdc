@@ -1,33 +1,73 @@
 # conv_ctrl constraints
 
-# Ring clock period of each Liberty corner, 1 / (1.1 f_H), from the fastest held-fast ring
-# at that library's process, supply and temperature:
-#   slow, sky130_fd_sc_hd__ss_100C_1v60: f_H = 424.15 MHz, 2.143 ns
-#     (signoff sim benches/timing_corners.toml ring --corner lib_slow --samples 0)
-#   fast, sky130_fd_sc_hd__ff_n40C_1v95: f_H = 833.93 MHz, 1.090 ns
-#     (signoff sim benches/timing_corners.toml ring --corner lib_fast --samples 0)
-# TIMING_CORNER picks one. The flow repairs both corners in one session, and so takes the fast
-# corner's period, the tighter one, by default.
-set ring_periods {slow 2.143 fast 1.090}
-set timing_corner fast
+# Ring clock of each Liberty corner, from the held-fast and held-slow extracted ring at that
+# library's process, supply and temperature (make timing-corners, which runs
+# signoff sim benches/timing_corners.toml ring_clock --corner CORNER --samples 0):
+#   slow, sky130_fd_sc_hd__ss_n40C_1v60 (corner lib_slow, ss, 1.60 V, -40 C):
+#     f_H 405.14 MHz, f_L 181.09 MHz; ring_clk duty 0.480 fast and 0.489 slow, high and low
+#     times at most 97.6 ps apart fast and 122.1 ps slow, periods within 0.05 ps
+#   fast, sky130_fd_sc_hd__ff_n40C_1v95 (corner lib_fast, ff, 1.95 V, -40 C):
+#     f_H 833.92 MHz, f_L 348.14 MHz; ring_clk duty 0.495 fast and 0.497 slow, high and low
+#     times at most 11.8 ps apart fast and 14.6 ps slow, periods within 1.5 ps
+# The period is 1 / (1.1 f_H) and the slow period 1 / (1.1 f_L). The uncertainty is half the
+# largest high-low difference plus the period spread, in the worse mode, rounded up to 5 ps: an
+# edge sits that far from where the 50% waveform puts it.
+# TIMING_CORNER picks one. The flow repairs both corners in one session under one clock set,
+# and takes the slow corner's figures by default, because the slow library binds: under the fast
+# period the slow corner's ring paths miss by over a nanosecond and repair gives up on them.
+set ring_periods {slow 2.243 fast 1.090}
+set ring_slow_periods {slow 5.020 fast 2.611}
+set ring_uncertainties {slow 0.065 fast 0.010}
+set timing_corner slow
 if {[info exists ::env(TIMING_CORNER)] && $::env(TIMING_CORNER) ne ""} {
     set timing_corner $::env(TIMING_CORNER)
 }
 if {![dict exists $ring_periods $timing_corner]} {
     error "TIMING_CORNER is $timing_corner, not one of [dict keys $ring_periods]"
 }
+set ring_period [dict get $ring_periods $timing_corner]
+set ring_slow_period [dict get $ring_slow_periods $timing_corner]
 
 # Clocks
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
-create_clock -name ring_clk -period [dict get $ring_periods $timing_corner] [get_ports ring_clk]
-
-# Flags cross through two-flip-flop synchronizers, the ring count is read once steady, and ring_rst falls while the ring is held
-set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks ring_clk]
+create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
+set_clock_uncertainty [dict get $ring_uncertainties $timing_corner] [get_clocks ring_clk]
 
 # Propagate clocks once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
+
+# Half-cycle hand-over on the ring side
+# flag_ref_meta, on the falling ring edge, moves only half a reference period after fast fell,
+# so its new value always reaches flag_ring while the ring runs slow. The path is held to half
+# the slow period; every other ring path keeps the fast period.
+set_max_delay [expr {$ring_slow_period / 2}] \
+    -from [get_cells {u_ring_side.flag_ref_meta*}] -to [get_cells {u_ring_side.flag_ring*}]
+
+# Crossings between clk_ref and ring_clk
+# Each crossing is bounded on its own, without clock latency, and has no hold check.
+set ring_cells [get_cells {u_ring_side.*}]
+set ref_cells [get_cells {u_ref_side.*}]
+set_false_path -hold -from $ring_cells -to $ref_cells
+set_false_path -hold -from $ref_cells -to $ring_cells
+
+# The ring count is read once steady. A snapshot freezes at E_i, on the edge that moves
+# flag_ring, and the reference side reads it half a reference period after it first samples
+# flag_ring, so the path from a snapshot may take 5 ns; 1 ns of it is left to the two clock
+# trees and the synchronizer's settling.
+set_max_delay -ignore_clock_latency 4.0 -from [get_cells {u_ring_side.snapshot_*}] -to [get_clocks clk_ref]
+
+# The flags enter two-flip-flop synchronizers. Their paths are held within one fast ring
+# period, so that each synchronizer's latency stays a fixed part of the offset.
+set_max_delay -ignore_clock_latency $ring_period \
+    -from [get_cells {u_ring_side.flag_ring*}] -to [get_cells {u_ref_side.flag_ring_meta*}]
+set_max_delay -ignore_clock_latency $ring_period \
+    -from [get_cells {u_ref_side.flag_ref_late*}] -to [get_cells {u_ring_side.flag_ref_meta*}]
+
+# ring_rst asserts asynchronously, and falls while the ring is held, one reference period
+# before clear lets a Start release the ring; its release is held to half that period.
+set_max_delay -ignore_clock_latency 5.0 -from [get_cells {u_ref_side.ring_rst*}] -to [get_clocks ring_clk]
 
 # Input drive
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
