@@ -23,6 +23,18 @@ CORNERS = ["slow", "fast"]
 DRIVER = re.compile(r"^\s*sky130_fd_sc_hd__buf_4\s+u_fast_driver\s*\(", re.M)
 
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
+MAX_DELAY = re.compile(r"^\s*(\S+)\s+\S+\s+max_delay\s*$", re.M)
+GROUP = re.compile(r"^max_delay/setup group (.+?)\s*$|^min_delay/hold group (.+?)\s*$", re.M)
+ENDPOINT_ROW = re.compile(r"^\S+ \(\S+\)\s+\S+\s+\S+\s+(\S+) \((MET|VIOLATED)\)\s*$", re.M)
+
+# Each SDC exception and the registers that its worst path must run between
+EXCEPTIONS = {
+    "half_cycle": (r"u_ring_side\.flag_ref_meta\$", r"u_ring_side\.flag_ring\$"),
+    "ring_count": (r"u_ring_side\.snapshot_(rise|fall)\[\d\]\$", r"u_ref_side\.(count_ring|ring_last)\[\d\]\$"),
+    "flag_ring_sync": (r"u_ring_side\.flag_ring\$", r"u_ref_side\.flag_ring_meta\$"),
+    "flag_ref_sync": (r"u_ref_side\.flag_ref_late\$", r"u_ring_side\.flag_ref_meta\$"),
+    "ring_reset": (r"u_ref_side\.ring_rst\$", r"u_ring_side\.\w+(\[\d\])?\$"),
+}
 VIOLATION = re.compile(r"^\s*violation type:", re.I)
 ROUTE_COUNT = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.M)
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.\s*$", re.M)
@@ -99,6 +111,61 @@ def worst_slack(text, name):
     if not slacks:
         raise FlowError(f"the {name} checks report no path")
     return min(slacks)
+
+
+def exception_path(text, name):
+    """Start, end, limit and slack in ns of the worst path that an SDC exception reports.
+
+    The path must run between the exception's registers and take its required time from max_delay.
+    """
+    found = re.search(rf"^exception {name}\n(.*?)^(?:exception \w+|crossings setup)\n", text, re.M | re.S)
+    if not found:
+        raise FlowError(f"the timing output has no complete 'exception {name}' section")
+    block = found[1]
+    starts = re.findall(r"^Startpoint: (\S+)", block, re.M)
+    ends = re.findall(r"^Endpoint: (\S+)", block, re.M)
+    if len(starts) != 1 or len(ends) != 1:
+        raise FlowError(f"exception {name} reports {len(starts)} paths, one is expected")
+    start_pattern, end_pattern = EXCEPTIONS[name]
+    if not re.match(start_pattern, starts[0]) or not re.match(end_pattern, ends[0]):
+        raise FlowError(f"exception {name} reports a path from {starts[0]} to {ends[0]}, not between its registers")
+    limits = MAX_DELAY.findall(block)
+    if len(limits) != 1:
+        raise FlowError(f"the path of exception {name} takes its required time from {len(limits)} max_delay lines, "
+                        "one is expected")
+    try:
+        limit = float(limits[0])
+    except ValueError:
+        raise FlowError(f"unread max_delay of exception {name}: {limits[0]}") from None
+    slack = worst_slack(f"checks {name}\n{block}checks end\n", name)
+    return starts[0], ends[0], limit, slack
+
+
+def crossings(text):
+    """Endpoints between the two clocks under a max_delay, after checking that none has a hold check."""
+    setup = re.search(r"^crossings setup\n(.*?)^crossings hold\n(.*?)^crossings end\n", text, re.M | re.S)
+    if not setup:
+        raise FlowError("the timing output has no complete 'crossings' section")
+    setup_block, hold_block = setup[1], setup[2]
+    groups = [found[1] or found[2] for found in GROUP.finditer(setup_block)]
+    if not groups:
+        raise FlowError("the crossings report no setup path between the clocks")
+    timed = [group for group in groups if group != "path delay"]
+    if timed:
+        raise FlowError(f"a crossing between the clocks is timed in group {timed[0]}, not under a max_delay")
+    rows = ENDPOINT_ROW.findall(setup_block)
+    if not rows:
+        raise FlowError("the crossings list no endpoint")
+    for slack, status in rows:
+        try:
+            value = float(slack)
+        except ValueError:
+            raise FlowError(f"unread crossing slack {slack}") from None
+        if (value < 0) != (status == "VIOLATED"):
+            raise FlowError(f"crossing slack {value} is marked {status}")
+    if GROUP.search(hold_block) or hold_block.count("No paths found.") != 2:
+        raise FlowError("a path between the clocks has a hold check, or the hold crossings are not reported")
+    return len(rows)
 
 
 def loaded_liberty(text):
@@ -182,7 +249,9 @@ def corner_timing(corner, liberty, results, work, threads):
     loaded = loaded_liberty(text)
     if loaded != liberty:
         raise FlowError(f"the {corner} timing run loaded {loaded}, not {liberty}")
-    return loaded, clock_period(text, "ring_clk"), worst_slack(text, "setup"), worst_slack(text, "hold")
+    paths = {name: exception_path(text, name) for name in EXCEPTIONS}
+    return (loaded, clock_period(text, "ring_clk"), worst_slack(text, "setup"), worst_slack(text, "hold"), paths,
+            crossings(text))
 
 
 def main(argv=None):
@@ -233,8 +302,14 @@ def main(argv=None):
         # Time each corner on its own
         slacks = {}
         for corner in CORNERS:
-            loaded, period, setup, hold = corner_timing(corner, libraries[corner], results, work, args.threads)
+            loaded, period, setup, hold, paths, crossing_count = corner_timing(corner, libraries[corner], results,
+                                                                                work, args.threads)
             slacks[corner] = (setup, hold)
+            for name, (start, end, limit, slack) in paths.items():
+                print(f"timing {corner}: exception {name} applies from {start} to {end}, max_delay {limit:g} ns, "
+                      f"slack {slack:.4f} ns", flush=True)
+            print(f"timing {corner}: {crossing_count} endpoints between the clocks, each under a max_delay, "
+                  "none with a hold check", flush=True)
             print(f"timing {corner}: Liberty {loaded}, ring_clk {period:g} ns, clk_ref 10 ns, 6_final.odb with "
                   f"6_final.spef, 5% derate: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
     except FlowError as error:

@@ -83,6 +83,9 @@ class SlackTest(unittest.TestCase):
             flow.worst_slack(bad, "setup")
         with self.assertRaisesRegex(flow.FlowError, "not a number"):
             flow.worst_slack("checks setup\n   nan   slack (MET)\nchecks end\n", "setup")
+        with self.assertRaisesRegex(flow.FlowError, "list no endpoint"):
+            flow.crossings("crossings setup\nmax_delay/setup group path delay\ncrossings hold\nNo paths found.\n"
+                           "No paths found.\ncrossings end\n")
         with self.assertRaisesRegex(flow.FlowError, "marked MET"):
             flow.worst_slack("checks setup\n   -0.2000   slack (MET)\nchecks end\n", "setup")
         with self.assertRaisesRegex(flow.FlowError, "no path"):
@@ -94,6 +97,81 @@ class SlackTest(unittest.TestCase):
             flow.loaded_liberty("checks setup\n")
         with self.assertRaisesRegex(flow.FlowError, "no clock ring_clk"):
             flow.clock_period(case("flow_timing_garbled.log"), "ring_clk")
+
+
+class ExceptionTest(unittest.TestCase):
+    def setUp(self):
+        self.text = case("flow_timing_exceptions.log")
+
+    def test_known_paths(self):
+        print("flow: each SDC exception's worst path, its max_delay and slack, at ss_n40C_1v60")
+        expected = {
+            "half_cycle": ("u_ring_side.flag_ref_meta$_DFF_NP0_", "u_ring_side.flag_ring$_DFF_PP0_", 2.51, 1.2503),
+            "ring_count": ("u_ring_side.snapshot_rise[0]$_DFFE_PN_", "u_ref_side.count_ring[3]$_DFFE_PN0P_", 4.0, 0.1469),
+            "flag_ring_sync": ("u_ring_side.flag_ring$_DFF_PP0_", "u_ref_side.flag_ring_meta$_DFF_NN0_", 2.243, 0.7102),
+            "flag_ref_sync": ("u_ref_side.flag_ref_late$_DFF_NN0_", "u_ring_side.flag_ref_meta$_DFF_NP0_", 2.243, 1.0147),
+            "ring_reset": ("u_ref_side.ring_rst$_DFFE_PN1P_", "u_ring_side.edges[1]$_DFF_PP0_", 5.0, 4.1118),
+        }
+        for name, answer in expected.items():
+            self.assertEqual(flow.exception_path(self.text, name), answer)
+        self.assertEqual(flow.crossings(self.text), 22)
+        self.assertTrue(flow.loaded_liberty(self.text).endswith("sky130_fd_sc_hd__ss_n40C_1v60.lib"))
+        self.assertEqual(flow.clock_period(self.text, "ring_clk"), 2.24)
+
+    def test_worst_over_groups(self):
+        print("flow: the least slack over the path groups, the max_delay group included")
+        setup = flow.section(self.text, "setup")
+        self.assertLess(setup.index("0.1469"), setup.index("0.0404"))
+        hold = flow.section(self.text, "hold")
+        self.assertLess(hold.index("0.0885"), hold.index("0.7170"))
+        self.assertEqual(flow.worst_slack(self.text, "setup"), 0.0404)
+        self.assertEqual(flow.worst_slack(self.text, "hold"), 0.0885)
+
+    def test_wrong_registers(self):
+        print("flow: an exception whose path runs between other registers raises")
+        text = self.text.replace("Endpoint: u_ring_side.flag_ring$_DFF_PP0_", "Endpoint: u_ring_side.edges[1]$_DFF_PP0_", 1)
+        with self.assertRaisesRegex(flow.FlowError, "not between its registers"):
+            flow.exception_path(text, "half_cycle")
+
+    def test_no_max_delay(self):
+        print("flow: an exception path whose required time comes from a clock edge raises")
+        block = self.text[self.text.index("exception half_cycle"):self.text.index("exception ring_count")]
+        text = self.text.replace(block, block.replace("   max_delay", "   clock ring_clk (rise edge)"))
+        with self.assertRaisesRegex(flow.FlowError, "0 max_delay lines"):
+            flow.exception_path(text, "half_cycle")
+
+    def test_missing_or_doubled(self):
+        print("flow: a missing exception section, two paths in one, or an unread limit raises")
+        with self.assertRaisesRegex(flow.FlowError, "no complete 'exception flag_ref_sync'"):
+            flow.exception_path(self.text.replace("exception flag_ref_sync\n", ""), "flag_ref_sync")
+        block = self.text[self.text.index("exception ring_reset") + len("exception ring_reset\n"):
+                          self.text.index("crossings setup")]
+        with self.assertRaisesRegex(flow.FlowError, "reports 2 paths"):
+            flow.exception_path(self.text.replace(block, block + block), "ring_reset")
+        with self.assertRaisesRegex(flow.FlowError, "unread max_delay"):
+            flow.exception_path(self.text.replace("5.0000    5.0000   max_delay", "five    5.0000   max_delay"),
+                                "ring_reset")
+        with self.assertRaisesRegex(flow.FlowError, "no complete 'exception ring_reset'"):
+            flow.exception_path(self.text[:self.text.index("crossings setup")], "ring_reset")
+
+    def test_crossing_timed_by_clocks(self):
+        print("flow: a crossing timed by the clocks, a hold check between them, or a cut-off report raises")
+        setup = self.text.replace("max_delay/setup group path delay", "max_delay/setup group clk_ref", 1)
+        with self.assertRaisesRegex(flow.FlowError, "timed in group clk_ref"):
+            flow.crossings(setup)
+        hold = self.text.replace("crossings hold\nNo paths found.", "crossings hold\nmin_delay/hold group ring_clk", 1)
+        with self.assertRaisesRegex(flow.FlowError, "has a hold check"):
+            flow.crossings(hold)
+        with self.assertRaisesRegex(flow.FlowError, "no complete 'crossings'"):
+            flow.crossings(self.text.replace("crossings end", "crossings"))
+        with self.assertRaisesRegex(flow.FlowError, "no setup path"):
+            flow.crossings("crossings setup\nNo paths found.\ncrossings hold\nNo paths found.\nNo paths found.\n"
+                           "crossings end\n")
+        with self.assertRaisesRegex(flow.FlowError, "list no endpoint"):
+            flow.crossings("crossings setup\nmax_delay/setup group path delay\ncrossings hold\nNo paths found.\n"
+                           "No paths found.\ncrossings end\n")
+        with self.assertRaisesRegex(flow.FlowError, "marked MET"):
+            flow.crossings(self.text.replace("3.49    0.15 (MET)", "3.49    -0.15 (MET)"))
 
 
 class AreaTest(unittest.TestCase):
