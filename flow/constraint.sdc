@@ -41,12 +41,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Half-cycle hand-over on the ring side
 # flag_ref_meta, on the falling ring edge, moves only half a reference period after fast fell,
 # so its new value always reaches flag_ring while the ring runs slow. The path is held to half
-# the slow period; every other ring path keeps the fast period.
+# the slow period; every other ring path keeps the fast period. The max delay counts from the
+# falling edge itself, with both ends' clock latency.
 set_max_delay [expr {$ring_slow_period / 2}] \
     -from [get_cells {u_ring_side.flag_ref_meta*}] -to [get_cells {u_ring_side.flag_ring*}]
 
 # Crossings between clk_ref and ring_clk
-# Each crossing is bounded on its own, without clock latency, and has no hold check.
+# Each crossing is bounded on its own and has no hold check. OpenSTA has no -datapath_only, so
+# its max delays take -ignore_clock_latency with a hold false path, which time the data path alone.
 set ring_cells [get_cells {u_ring_side.*}]
 set ref_cells [get_cells {u_ref_side.*}]
 set_false_path -hold -from $ring_cells -to $ref_cells
