@@ -76,7 +76,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - One ring clock period for all timing corners, from the fastest f_H (near 1.1 GHz at ff_hot) less 10%, is 0.82 ns. At the slow library corner the falling-to-rising hand-over on the ring side then has 0.41 ns, about half of what a kit flip-flop needs there, although the ring runs near 330 MHz at ss_cold. No logic could meet that setup row.
      - serious
      - The SDC gives each timing corner its own ring clock period: the fastest f_H simulated at that library's process, supply and temperature, less 10%, with the 5% derate.
-     - ``flow`` bench: the kit's stock OpenROAD flow on conv_ctrl, each corner timed on its own with its Liberty and the routed parasitics, 5% derate. The ring runs at 424.15 MHz at the slow library's process, supply and temperature (ss, 1.60 V, 100 C) and 833.93 MHz at the fast one's (ff, 1.95 V, -40 C), ``make timing-corners`` on the extracted ring, so the SDC gives ring_clk 2.143 and 1.090 ns. Setup slack 0.033 and 0.250 ns, hold slack 0.495 and 0.160 ns at the slow and fast corners, no routing violation.
+     - ``flow`` bench: the kit's stock OpenROAD flow on conv_ctrl, each corner timed on its own with its Liberty and the routed parasitics, 5% derate. The slow corner is now the kit's slowest library, ss_n40C_1v60 (D10). The ring runs at 405.14 MHz at its process, supply and temperature (ss, 1.60 V, -40 C) and 833.92 MHz at the fast one's (ff, 1.95 V, -40 C), ``make timing-corners`` on the extracted ring, so the SDC gives ring_clk 2.243 and 1.090 ns. Slack figures under D10.
    * - D1
      - The first edge was 173 ps at ss_cold with 1 fF of wire on each ring node, and 189 ps with drawn-wire estimates (3.5 fF a node, 5 fF on release and releaseb, 35 fF on each fast line, 3 fF on start_fast), which left 11 ps for what extraction adds. The ring bench also left out the top level's wire loads on start_fast and run.
      - serious
@@ -117,6 +117,21 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious for the user
      - The datasheet states the offset's sensitivity to supply and temperature, and the supply difference between the two conversions of a measurement that keeps the 12 ps.
      - ``make sensitivity``: one conversion (phase 0) at 1.75, 1.80 and 1.85 V and at -30, 27 and 85 C at tt, extracted ring. Each calibrated at its own setting, the offset moves by 1.47 ps per mV and -0.90 ps per C. With the calibration held at 1.8 V and 27 C it moves by -23.6 ps per mV and 9.96 ps per C, because the ring's frequency moves by about 0.1% per mV and the decoding weighs about 28 ns of ring running with the calibrated period. In the datasheet.
+   * - D10
+     - The flow timed its slow corner with ss_100C_1v60, although ss_n40C_1v60 is slower for the cells that conv_ctrl uses (dfrtn_1 clock to output 8%, xor2_1 16%) and is the library nearest ss_cold. Timed there with the landed SDC (ring_clk 2.143 ns) and the 5% derate, the routed design missed setup on the ring counter's restart (flag_ring_last through xnor2_4 and nand2_1 into edges[0]) by 0.19 ns, on the ring count's load by 0.11 ns and on the half-cycle hand-over into flag_ring by 0.10 ns. The SDC set no clock uncertainty and left every crossing between clk_ref and ring_clk unconstrained.
+     - serious
+     - The slow corner is ss_n40C_1v60, with the ring clock of the extracted ring at ss, 1.60 V, -40 C. The ring counter runs free from the release. Two snapshots follow it one edge behind, each while flag_ring is at one level, and each freezes at E_i, the edge that moves flag_ring, with the count before E_i. At R_(i+1) the reference side subtracts the snapshot before from the one just frozen, starting from -1 for cycle 0, so count_ring keeps its meaning. No ring path compares two flags or restarts the counter, and the snapshots have no reset, so that each bit is an enable flip-flop (edfxtp_1). The SDC sets an uncertainty on ring_clk from the measured duty, holds the half-cycle hand-over to half the slow period (T3), bounds the snapshots' read at 4 ns, the two synchronizer inputs at one ring period and ring_rst's release at 5 ns, each without clock latency, and removes the hold checks between the clocks. Synthesis maps adders through ABC instead of the kit's adder cells, and the flow repairs under the slow corner's clock.
+     - ``flow`` bench (``signoff sim signoff/kaoringstamp.toml flow``, routed design, 5% derate): setup and hold slack 0.040 and 0.089 ns at ss_n40C_1v60 (ring_clk 2.243 ns, uncertainty 65 ps), 0.470 and 0.106 ns at ff_n40C_1v95 (1.090 ns, 10 ps), no routing violation. The bench checks that the worst path of each exception runs between its registers under its max_delay (the snapshots' read has 0.147 ns of slack at the slow corner), and that all 22 endpoints between the clocks are under a max_delay with no hold check (``tests/test_flow.py``). ``make timing-corners`` on the extracted ring: f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, 833.92 and 348.14 MHz at ff, 1.95 V, -40 C; ring_clk's high and low times at most 122.1 and 14.6 ps apart, periods within 1.5 ps, so the uncertainty is half the difference plus the spread, 65 and 10 ps. ``logic`` bench: no failure in 101,754 checks with the new counter, its stalled-ring cases included. ``macro`` bench at tt with the logic as kit-cell transistors (``signoff sim signoff/kaoringstamp.toml macro --corner tt``, extracted ring): Nutt interval error -0.66 ps after a first Start held over re-arm, no ring edge from re-arm to the second Start, supply 0.386 mA, ring counts of 8 to 10 a cycle.
+   * - T3
+     - At ss_n40C_1v60 the half-cycle hand-over (flag_ref_meta on the falling ring edge into flag_ring on the rising edge) missed setup by 0.10 ns at half the fast period, and no stronger kit flip-flop has a shorter setup.
+     - serious
+     - The path carries a new value only while the ring runs slow, because flag_ref_late moves half a reference period after ``fast`` fell. The SDC holds it to half the slow period, 1/(2.2 f_L), as a written exception with that reason, and every other ring path keeps the fast period. flag_ring is the only reader of flag_ref_meta.
+     - ``flow`` bench: the exception applies to the path from flag_ref_meta to flag_ring, with the clock trees' latency and the uncertainty, at max_delay 2.510 ns with 1.250 ns of slack at ss_n40C_1v60 (f_L 181.09 MHz) and 1.306 ns with 0.994 ns at ff_n40C_1v95 (f_L 348.14 MHz). ``logic`` bench: both hand-overs' residue windows.
+   * - T5
+     - conv_ctrl's die at 30% utilization is 6,982 um2, so the macro with the ring exceeds 10,000 um2 before wiring.
+     - minor
+     - Placement at 60% utilization (CORE_UTILIZATION 60, PLACE_DENSITY 0.70).
+     - ``flow`` bench: a die of 68.0 x 68.0 um, 4,624 um2, holding 3,089 um2 of cells (76% of the core with the clock tree and repair buffers), routed with no violation and timed as in D10. In the datasheet's area table.
 
 Records
 -------
