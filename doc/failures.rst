@@ -114,3 +114,19 @@ At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the trans
 Model ran out of memory on long records
 ---------------------------------------
 The ring model first waited for its next edge in a fork that a frequency switch disabled. Icarus 13 never frees the threads of a disabled fork, so each ring edge kept about 2.4 kB, and a 1 ms calibration gate grew to about 3.4 GB. The wait is now a delayed assignment of a token, which a switch makes stale. The sweep's 16 conversions, and Nutt and calibration runs with phase noise, give the same output as before.
+
+Ring count lost where the ring stopped
+--------------------------------------
+The first free-running ring counter froze each snapshot one ring edge after E_i, with flag_ring_last as the enable. The logic bench (``signoff sim signoff/kaoringstamp.toml logic``) failed 2 of 101,754 checks: in two of its stalled-ring cases the ring clock stopped between E_i and the next edge, so the snapshot still held the count before E_i, and count_ring read 9 where the ring gave 10 edges. A snapshot that is to hold whatever follows E_i must freeze at E_i itself. The snapshots now take flag_ring as the enable and hold the count before E_i, and the reference side starts cycle 0 from -1.
+
+Ring counter as a ripple of adder cells
+---------------------------------------
+The first flow run with the free-running counter (``python3 benches/flow.py``, routed design timed at ss_n40C_1v60 with the 5% derate) missed setup by 0.92 ns on the counter and by 2.09 ns on the snapshots' read. The stock synthesis maps every adder to the kit's half- and full-adder cells, which ripple at 0.35 to 0.98 ns a bit there. With ADDER_MAP_FILE left empty in ``flow/config.mk``, ABC maps the adders with the rest of the logic.
+
+Counter reset to one
+--------------------
+With the counter reset to one, its bit 0 became a dfstp_2, whose clock to output is 1.39 ns at ss_n40C_1v60, and the counter missed setup by 0.37 ns in the same bench. The counter now resets to zero, and the reference side starts from -1.
+
+Snapshot enable through a multiplexer
+-------------------------------------
+With the counter met, the snapshots' enable missed setup at ss_n40C_1v60 by 0.18 ns: flag_ring drove a split buffer and the select inputs of mux2_4 cells (0.70 ns for the select alone) in front of dfrtp_1 data inputs (0.37 ns of setup). The flow's repair, under the fast corner's period in its single session, saw the slow corner's ring paths miss by 1.13 ns and gave up on them. Under the slow corner's figures it reached -0.045 ns before routing, and the routed design still missed by 0.19 ns. The snapshots now have no reset, so each bit maps to an edfxtp_1, whose enable setup takes the place of the multiplexer and the data setup, and the routed design meets setup by 0.040 ns there. Every snapshot is loaded at E_i before the reference side reads it, so it needs no reset.
