@@ -229,14 +229,14 @@ Area
      - 3,470 um2
      - Drawn layout, 180.3 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``)
    * - conv_ctrl
-     - 2,619 um2 of cells
-     - Stock OpenROAD flow on sky130hd (``flow`` bench): 41% of a 6,982 um2 die at the flow's 30% starting utilization
+     - 4,624 um2
+     - Stock OpenROAD flow on sky130hd (``flow`` bench): a 68.0 x 68.0 um die at 60% starting utilization, holding 3,089 um2 of cells
    * - start_rx, ref_buf, two ring_buf, div_drv
      - about 400 um2
      - Estimate from their schematics (about 110 um of transistor width), not drawn
    * - Macro
-     - about 9,500 um2
-     - Estimate: the ring as drawn, the logic's cells at 60% utilization (4,365 um2), the other blocks, and 15% for wiring between them
+     - about 9,800 um2
+     - Estimate: the ring as drawn, the logic's routed die, the other blocks, and 15% for wiring between them
 
 The ring is over its budget of 2,500 um2, because its stages were widened for the 12 to 14 fF of wiring that the drawn row gives each node. The macro estimate stays within the 10,000 um2 budget, but only the ring is drawn.
 

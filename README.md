@@ -37,7 +37,7 @@ With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H, the Star
 
 where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 0.8 ps at tt. The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
 
-Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags, and it leaves the logic through one named kit cell, a sky130_fd_sc_hd__buf_4 (`u_fast_driver`), which drives the ring's fast-line drivers. All these delays are fixed and move only the offset.
+Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags, and it leaves the logic through one named kit cell, a sky130_fd_sc_hd__buf_4 (`u_fast_driver`), which drives the ring's fast-line drivers. The ring counter runs free from the release, and two snapshots of it, frozen at E_i by flag_ring, carry the count to the reference side, which subtracts the snapshot before. All these delays are fixed and move only the offset.
 
 For calibration, TEST puts the macro in test mode. A Start edge then starts the ring, the level of the Start pin holds it fast (high) or slow (low), and the ring divided by 16 appears on `div_out`. The tester measures both divided frequencies and forms beta1 and beta2.
 
@@ -83,8 +83,10 @@ Figures from `.ci/run` on a clean clone of commit bea338c with an empty HOME, on
 | Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | logic, model around the RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Routing violations of the logic | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd |
-| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
-| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
+| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.040 / 0.089 ns | | | flow, ss_n40C_1v60 Liberty, ring_clk 2.243 ns, 65 ps uncertainty |
+| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.470 / 0.106 ns | | | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns, 10 ps uncertainty |
+
+The flow rows come from `signoff sim signoff/kaoringstamp.toml flow` on the revision that times the slow corner at ss_n40C_1v60 with the free-running ring counter, not from the CI run above. The routed die measures 4,624 um2 at 60% starting utilization.
 
 At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
 
@@ -103,7 +105,7 @@ Records outside CI, on the same machine, with the circuit and benches of this re
 | Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model |
 | Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model |
 | Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring |
-| Ring f_H at the flow's Liberty corners | 424.15 MHz at ss, 1.60 V, 100 C; 833.93 MHz at ff, 1.95 V, -40 C | `make timing-corners`, extracted ring |
+| Ring clock at the flow's Liberty corners | f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 122.1 ps apart; 833.92 and 348.14 MHz at ff, 1.95 V, -40 C, 14.6 ps apart; f_H 424.15 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
 | Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring |
 
 Open items stand in `signoff/pending`.
@@ -117,13 +119,13 @@ The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_s
 
 `make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
 
-Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
+Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring clock at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
 
 ## Model, logic bench and flow
 
 The real-number model (`model/`) runs the unchanged RTL in Icarus around SystemVerilog models of the receiver and the ring. The ring is a phase that advances at f_H or f_L as `fast` says, and each switch adds the ring's phase step as a function of where it lands within a pair of stage transits, a mean and two harmonics. The sweep bench takes every parameter from runs of the same corner: f_H and f_L from its held-ring calibration, and the rest from four ring block runs of the extracted ring with the receiver, buffers and fast cell as the top level loads them (the phase at the Start pin, ref_buf's delays, the digital view's path to the fast cell through a probe of bridges, the duty of ring_clk, and 16 round trips fast, slow and fast with the switches spread over a pair of stage transits). It then runs the model at the transistors' own 16 Start phases and prints the largest difference of the decoded times.
 
-The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at random Start phases and at the awkward moments (a Start while busy, at re-arm and held over re-arm, TEST and reset in mid-conversion, a stalled ring, the divider in test mode), and checks every count against the ring edges it saw, both hand-overs' residue windows, and that `fast` rises only at a rising ring edge. The reset test runs conv_ctrl alone in Icarus. The flow bench runs the kit's stock OpenROAD flow on conv_ctrl for sky130hd with `flow/config.mk` and `flow/constraint.sdc`, and times the routed design at the slow and fast Liberty corners on their own, each with its own ring clock period (the ring's f_H at that library's process, supply and temperature, less 10%) and a 5% derate. The flow's own LVS is not used; signoff's checks stand instead.
+The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at random Start phases and at the awkward moments (a Start while busy, at re-arm and held over re-arm, TEST and reset in mid-conversion, a stalled ring, the divider in test mode), and checks every count against the ring edges it saw, both hand-overs' residue windows, and that `fast` rises only at a rising ring edge. The reset test runs conv_ctrl alone in Icarus. The flow bench runs the kit's stock OpenROAD flow on conv_ctrl for sky130hd with `flow/config.mk` and `flow/constraint.sdc`, placed at 60% utilization, and times the routed design on its own at the kit's slowest and fastest libraries, ss_n40C_1v60 and ff_n40C_1v95, with a 5% derate. Each corner takes its ring clock from `make timing-corners` at that library's process, supply and temperature: a period of 1/(1.1 f_H), and an uncertainty of half the largest difference between ring_clk's high and low times plus the spread of its periods. The SDC writes out each exception with its reason. The half-cycle hand-over into flag_ring is held to half the slow period, because it carries a new value only while the ring runs slow, and every other ring path keeps the fast period. Each crossing between the clocks has a max delay without clock latency and no hold check: the snapshots' read, the two synchronizer inputs and the release of the ring-domain reset. The bench checks in the timing report that each exception's worst path runs between its registers under its max delay, and that every path between the clocks is under one. The flow's own LVS is not used; signoff's checks stand instead.
 
 ## Layout of the project
 
@@ -134,7 +136,7 @@ The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at rand
 | model/ | the real-number model of the analog blocks around the RTL, and its testbenches: the sweep's, the logic bench, the reset test, calibration and Nutt |
 | flow/ | configuration, SDC and scripts for the stock OpenROAD flow on conv_ctrl |
 | rtl/ | conv_ctrl in SystemVerilog |
-| benches/ | the ring and ring_core decks, the sweep, macro, jitter, logic and flow command benches, the model's records, and the configurations of the runs outside CI |
+| benches/ | the ring and ring_core decks, the ring clock deck of the flow's corners, the sweep, macro, jitter, logic and flow command benches, the model's records, and the configurations of the runs outside CI |
 | kaoringstamp/ | decoding, waveform measurement, supply charge, jitter estimate, deck building, Liberty delays, pin loads, finger merging, fast-line ladders, the parallel runner, the Yosys-to-SPICE converter, the model's block runs and Icarus runs, the records' arithmetic, and the offset sensitivity |
 | scripts/ | synthesis onto sky130_fd_sc_hd, and the one-conversion run |
 | signoff/ | both configurations, the locked limits and the pending list |
