@@ -124,7 +124,7 @@ def pin_devices(netlist, kit, top, inputs, outputs, without=()):
     return {name: dict(gate) for name, gate in gates.items()}, found
 
 
-def _device(name, drain, gate, source, polarity, width):
+def gate_device(name, drain, gate, source, polarity, width):
     area, perimeter = width * LAMBDA, 2 * (width + LAMBDA)
     return (f"x{name} {drain} {gate} {source} {RAILS[polarity]} {MODELS[polarity]} w={width:.4g} l={LENGTH:g} "
             f"as={area:.4g} ad={area:.4g} ps={perimeter:.4g} pd={perimeter:.4g} nf=1")
@@ -138,12 +138,12 @@ def subcircuits(gates, stages, top):
         for polarity in ("n", "p"):
             if gate.get(polarity):
                 rail = RAILS[polarity]
-                lines.append(_device(polarity, rail, name, rail, polarity, gate[polarity]))
+                lines.append(gate_device(polarity, rail, name, rail, polarity, gate[polarity]))
         lines += [f".ends {top}_load_{name}", ""]
     lines.append(f".subckt {top}_outputs {' '.join(f'{name}_b' for name in stages)} {' '.join(stages)} vdd vss")
     for name, stage in stages.items():
         for polarity in ("n", "p"):
-            lines.append(_device(f"{polarity}_{name}", name, f"{name}_b", RAILS[polarity], polarity, stage[polarity]))
+            lines.append(gate_device(f"{polarity}_{name}", name, f"{name}_b", RAILS[polarity], polarity, stage[polarity]))
     lines += [f".ends {top}_outputs", ""]
     return "\n".join(lines)
 

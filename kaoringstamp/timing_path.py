@@ -4,6 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from collections import defaultdict
+
+from . import pin_loads
 from .yosys_spice import SUPPLY, ConversionError, describe, header_ports, port_order, read_kit, read_netlist, wrap
 
 FLOP_KINDS = ("sky130_fd_sc_hd__dfrtp_",)
@@ -96,10 +99,28 @@ def port_order_bits(module):
             if len(port["bits"]) == 1]
 
 
+def outside_gates(module, kit, cells, bit):
+    """Gate width in um by polarity that the cells off the path hang on a net, at the kit's length."""
+    gates = defaultdict(float)
+    for label, cell in module["cells"].items():
+        if label in cells:
+            continue
+        for pin, bits in cell["connections"].items():
+            if bits != [bit] or pin in OUTPUT_PINS:
+                continue
+            if cell["type"] not in kit:
+                raise ConversionError(f"cell {label}: no subcircuit {cell['type']} in the kit SPICE")
+            for _, gate, _, polarity, width, length in pin_loads.devices(kit[cell["type"]]):
+                if gate == pin:
+                    gates[polarity] += width * length / pin_loads.LENGTH
+    return dict(gates)
+
+
 def convert(module, modules, kit, top, header, output, flops, ports):
     """SPICE subcircuit TOP_path of the path cells, with ports in the given order.
 
-    Instances keep the numbers that yosys_spice gives the same cells in the whole netlist.
+    Instances keep the numbers that yosys_spice gives the same cells in the whole netlist. Each
+    net of the path that the rest of the logic also reads carries those cells' gates as a load.
     """
     port_order(module, header)
     cells, feeds = trace(module, modules, output, flops)
@@ -128,6 +149,15 @@ def convert(module, modules, kit, top, header, output, flops, ports):
                 pins.append(f"n{number}_{pin}")
         lines.append(wrap(f"X{number} {' '.join(pins)} {kind}"))
         used.add(kind)
+
+    # gates of the rest of the logic on the path's own nets
+    driven = [bits[0] for label in cells for pin, bits in module["cells"][label]["connections"].items()
+              if pin in OUTPUT_PINS]
+    for bit in driven:
+        node = names[bit]
+        for polarity, width in sorted(outside_gates(module, kit, cells, bit).items()):
+            rail = pin_loads.RAILS[polarity]
+            lines.append(pin_loads.gate_device(f"load_{polarity}_{node}", rail, node, rail, polarity, width))
     subckt = wrap(f".subckt {top}_path {' '.join(ports)} vdd vss")
     return "\n".join([subckt, *lines, f".ends {top}_path", ""]), sorted(module["cells"][label]["type"] for label in cells)
 

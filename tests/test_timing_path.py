@@ -65,6 +65,19 @@ class TimingPathTest(unittest.TestCase):
         self.assertEqual(kinds, sorted(["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtp_1",
                                         "sky130_fd_sc_hd__o21ai_0", "sky130_fd_sc_hd__xor2_1"]))
 
+    def test_off_path_gates_load_the_path(self):
+        print("timing_path: the gates that the rest of the logic hangs on a path net load it, one device a polarity")
+        base, modules = small()
+        inverter = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n" \
+                   "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n" \
+                   "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=300000u\n.ends"
+        kit = dict(KIT, **{"sky130_fd_sc_hd__inv_1": KitCell(["A", "VGND", "VNB", "VPB", "VPWR", "Y"], inverter, set())})
+        text, _ = timing_path.convert(base, modules, kit, "small", HEADER, "out", ["fa", "fb"], PORTS)
+        # the inverter on fa's D input reads fa; its p gate is twice the kit's length, so twice its width
+        self.assertIn("xload_n_fa vss fa vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", text)
+        self.assertIn("xload_p_fa vdd fa vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15", text)
+        self.assertNotIn("xload_n_fb", text)
+
     def test_ports_must_match(self):
         print("timing_path: ports that differ from the path's feeds fail, in either direction")
         with self.assertRaisesRegex(ConversionError, "fed by"):
