@@ -160,10 +160,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
+        kit = read_kit(args.kit)
         without = []
         if args.without:
-            without = [(name, cell) for name, cell, _ in top_instances(args.without.read_text(), f"{args.top}_path")[1]]
-        gates, stages = pin_devices(args.netlist.read_text(), read_kit(args.kit), args.top,
+            # the cells of the path; its own load devices are transistors, not cells
+            without = [(name, cell) for name, cell, _ in top_instances(args.without.read_text(), f"{args.top}_path")[1]
+                       if cell in kit]
+        gates, stages = pin_devices(args.netlist.read_text(), kit, args.top,
                                     args.inputs.split(","), args.outputs.split(","), without)
     except (ConversionError, OSError) as error:
         print(f"pin_loads: error: {error}", file=sys.stderr)
