@@ -24,32 +24,32 @@
 `define KAORINGSTAMP_PARAMETERS_SVH
 
 `define KAORINGSTAMP_PARAMETERS \
-    parameter real F_HIGH = 0.621991, \
-    parameter real F_LOW = 0.26656, \
-    parameter real DUTY_HIGH = 0.48963, \
-    parameter real DUTY_LOW = 0.495178, \
-    parameter real PHASE_START = -0.159607, \
-    parameter real STEP_SLOW_0 = 0.140822, \
-    parameter real STEP_SLOW_C1 = 0.000253468, \
-    parameter real STEP_SLOW_S1 = 0.000661867, \
-    parameter real STEP_SLOW_C2 = 3.13833e-05, \
-    parameter real STEP_SLOW_S2 = 4.29757e-05, \
-    parameter real STEP_FAST_0 = -0.147772, \
-    parameter real STEP_FAST_C1 = -9.75004e-06, \
-    parameter real STEP_FAST_S1 = -4.80748e-06, \
-    parameter real STEP_FAST_C2 = 8.94366e-05, \
-    parameter real STEP_FAST_S2 = 5.84944e-05, \
+    parameter real F_HIGH = 0.621989, \
+    parameter real F_LOW = 0.266538, \
+    parameter real DUTY_HIGH = 0.488749, \
+    parameter real DUTY_LOW = 0.494959, \
+    parameter real PHASE_START = -0.165497, \
+    parameter real STEP_SLOW_0 = 0.143957, \
+    parameter real STEP_SLOW_C1 = 0.000602379, \
+    parameter real STEP_SLOW_S1 = 0.000438527, \
+    parameter real STEP_SLOW_C2 = 6.75678e-05, \
+    parameter real STEP_SLOW_S2 = 1.83021e-05, \
+    parameter real STEP_FAST_0 = -0.150761, \
+    parameter real STEP_FAST_C1 = -2.99556e-07, \
+    parameter real STEP_FAST_S1 = -1.36788e-05, \
+    parameter real STEP_FAST_C2 = -3.24872e-05, \
+    parameter real STEP_FAST_S2 = -5.66231e-06, \
     parameter real NOISE_HIGH = 0.0, \
     parameter real NOISE_LOW = 0.0, \
-    parameter real REF_DELAY_RISE = 0.142001, \
-    parameter real REF_DELAY_FALL = 0.143672, \
+    parameter real REF_DELAY_RISE = 0.148972, \
+    parameter real REF_DELAY_FALL = 0.148332, \
     parameter real INPUT_DELAY = 0.01, \
-    parameter real SLOW_DELAY_FLAG_RISE = 0.598067, \
-    parameter real SLOW_DELAY_FLAG_FALL = 0.624758, \
-    parameter real FAST_DELAY_FLAG_RISE = 0.630868, \
-    parameter real FAST_DELAY_FLAG_FALL = 0.699486, \
-    parameter real ARM_DELAY = 0.372048, \
-    parameter real RUN_DELAY = 0.318415
+    parameter real SLOW_DELAY_FLAG_RISE = 0.881906, \
+    parameter real SLOW_DELAY_FLAG_FALL = 0.784228, \
+    parameter real FAST_DELAY_FLAG_RISE = 0.927436, \
+    parameter real FAST_DELAY_FLAG_FALL = 0.858384, \
+    parameter real ARM_DELAY = 0.372052, \
+    parameter real RUN_DELAY = 0.318418
 
 `define KAORINGSTAMP_OVERRIDES \
     .F_HIGH(F_HIGH), \
