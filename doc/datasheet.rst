@@ -283,7 +283,7 @@ Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts
 
 .. results_table end: performance
 
-In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named.
+In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep and before the free-running ring counter. They have not been run again since.
 
 .. list-table::
    :header-rows: 1
@@ -298,22 +298,22 @@ In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_
      - 0.82 / 1.96 ps
      - 3.65 / 8.30 ps
      - 0.20 / 0.54 ps
-     - ``make inl``, model
+     - ``make inl``, model, commit 24adea3
    * - Nutt interval, single-shot precision from ring noise, calibration and the model's INL, 10 ns to 655 us
      - 0.83 to 1.68 ps
      - 1.33 to 6.74 ps
      - 1.00 to 1.19 ps
-     - ``make nutt``, model, 200 pairs an interval
+     - ``make nutt``, model, 200 pairs an interval, commit 24adea3
    * - Nutt interval error, logic as transistors (limit 30 ps)
      - in CI, above
      - -2.46 ps
      - -3.26 ps
-     - ``make logic-corners``, extracted ring
+     - ``make logic-corners``, extracted ring, commit 24adea3
    * - Supply current, conversions at 1 MHz, logic as transistors (limit 1.2 mA at tt)
      - in CI, above
      - 0.225 mA
      - 0.515 mA
-     - ``make logic-corners``, extracted ring
+     - ``make logic-corners``, extracted ring, commit 24adea3
 
 Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps where both Starts share a phase, so that INL cancels), and the transistors' deterministic error over the Start phase, 1.93 ps rms a conversion at tt in the sweep of the CI run of bea338c, of which the model's INL holds less than half at tt and most at ss_cold. Taken as a root sum of squares for two conversions, the single-shot precision is about 2.9 ps at tt, 6.4 ps at ss_cold and 1.6 ps at ff_hot. The jitter bench's 2.91 ps in that run counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
 

@@ -130,3 +130,7 @@ With the counter reset to one, its bit 0 became a dfstp_2, whose clock to output
 Snapshot enable through a multiplexer
 -------------------------------------
 With the counter met, the snapshots' enable missed setup at ss_n40C_1v60 by 0.18 ns: flag_ring drove a split buffer and the select inputs of mux2_4 cells (0.70 ns for the select alone) in front of dfrtp_1 data inputs (0.37 ns of setup). The flow's repair, under the fast corner's period in its single session, saw the slow corner's ring paths miss by 1.13 ns and gave up on them. Under the slow corner's figures it reached -0.045 ns before routing, and the routed design still missed by 0.19 ns. The snapshots now have no reset, so each bit maps to an edfxtp_1, whose enable setup takes the place of the multiplexer and the data setup, and the routed design meets setup by 0.040 ns there. Every snapshot is loaded at E_i before the reference side reads it, so it needs no reset.
+
+Jitter bench timed out waiting for a core
+------------------------------------------
+In the CI run of commit 81d58c3 the jitter bench gave no figure at tt and ss_cold: each of its two runs takes about a minute, but the noise run waited for one of the machine's cores behind the three sweeps' conversions, which now take about a fifth longer with the timing path as transistors, and the bench's 30 minutes ran out. The stretch row was reported as not measured. Its time-out is now 120 minutes, as the sweep's, and the runs themselves are unchanged.

@@ -105,19 +105,19 @@ In the CI run of bea338c the model row missed at tt at one phase of 16 (phase 5)
 
 The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm, and its Nutt interval (rearm_interval) and the ring edges from re-arm to the second Start (rearm_idle_edges) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm, after which no ring edge may follow re-arm at any corner (span_idle_edges).
 
-Records outside CI, on the same machine, with the circuit and benches of this revision:
+Records outside CI follow. The ladder and ring clock records were run on this revision. The others were run on the circuit and benches of commit 24adea3, before the timing path to `fast` ran as transistors in the digital view and before the free-running ring counter, and have not been run again since.
 
 | Record | Figures | Run |
 |---|---|---|
-| Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring |
-| Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring |
-| Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 1.61 ps rms, 4.81 ps peak, 16 conversions | `make ladder`, extracted ring, digital logic |
-| INL of the model over 1,000 Start phases, rms / peak | tt 0.82 / 1.96 ps, ss_cold 3.65 / 8.30 ps, ff_hot 0.20 / 0.54 ps | `make inl`, model |
-| Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model |
-| Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model |
-| Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring |
+| Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
+| Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
+| Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 0.92 ps rms, 1.73 ps peak, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI | `make ladder`, extracted ring, digital logic with its timing path as transistors |
+| INL of the model over 1,000 Start phases, rms / peak | tt 0.82 / 1.96 ps, ss_cold 3.65 / 8.30 ps, ff_hot 0.20 / 0.54 ps | `make inl`, model, commit 24adea3 |
+| Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model, commit 24adea3 |
+| Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model, commit 24adea3 |
+| Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring, commit 24adea3 |
 | Ring clock at the flow's Liberty corners | f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 122.1 ps apart; 833.92 and 348.14 MHz at ff, 1.95 V, -40 C, 14.6 ps apart; f_H 424.15 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
-| Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring |
+| Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring, commit 24adea3 |
 
 Open items stand in `signoff/pending`.
 
