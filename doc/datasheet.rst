@@ -283,7 +283,7 @@ Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts
 
 .. results_table end: performance
 
-In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep and before the free-running ring counter. They have not been run again since.
+In CI of commit 81d58c3 the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep and before the free-running ring counter. They have not been run again since.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ In the CI run of bea338c the sweep's calibration at tt gave f_H 622.0 MHz and f_
      - 0.515 mA
      - ``make logic-corners``, extracted ring, commit 24adea3
 
-Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps where both Starts share a phase, so that INL cancels), and the transistors' deterministic error over the Start phase, 1.93 ps rms a conversion at tt in the sweep of the CI run of bea338c, of which the model's INL holds less than half at tt and most at ss_cold. Taken as a root sum of squares for two conversions, the single-shot precision is about 2.9 ps at tt, 6.4 ps at ss_cold and 1.6 ps at ff_hot. The jitter bench's 2.91 ps in that run counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
+Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps at tt, 1.33 ps at ss_cold and 1.00 ps at ff_hot where both Starts share a phase, so that INL cancels, in the ``make nutt`` record of commit 24adea3), and the transistors' deterministic error over the Start phase, 0.94, 2.99 and 0.42 ps rms a conversion at tt, ss_cold and ff_hot in the sweep of CI of commit 81d58c3. Taken as a root sum of squares for two conversions, the single-shot precision is about 1.6 ps at tt, 4.4 ps at ss_cold and 1.2 ps at ff_hot. The jitter bench's figure in the table above counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
 
 The deterministic error at ss_cold follows the Start phase as a slow drift: the ring's phase step at each switch to slow depends on where the switch lands within a pair of stage transits, which calibration cannot see (the model carries it, and its INL tracks the sweep there).
 
@@ -371,7 +371,7 @@ Plots
 .. image:: sweep_error.png
    :alt: error against Start phase at three corners
 
-Error against Start phase at tt, ss_cold and ff_hot, mean removed (``sweep`` in ``.ci/run``, extracted ring, logic in its digital view). ``make plots`` draws it from the sweep's logs.
+Error against Start phase at tt, ss_cold and ff_hot, mean removed (``sweep`` in CI of commit 81d58c3, extracted ring, logic in its digital view with the timing path to ``fast`` as transistors). ``make plots`` draws it from the sweep's logs.
 
 .. image:: inl.png
    :alt: INL over 1000 Start phases

@@ -26,7 +26,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
      - The decoding ends on the tenth ring residue, taken at the middle of its interval, so the step is beta1^10 T_L, 0.6 ps at a ratio of 2.35.
-     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes every one of the 16 phases within 1.57 ps of the transistors at tt, against the 3 ps of the specification, and within 1.63 and 1.32 ps at ss_cold and ff_hot, where the row is printed and not judged (``signoff sim`` of the sweep at each corner, with the timing path as transistors, D9). Before D9 phase 5 stood 4.88 ps away at tt (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
+     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes every one of the 16 phases within 1.83 ps of the transistors at tt, against the 3 ps of the specification, and within 3.66 and 1.37 ps at ss_cold and ff_hot, where the row is printed and not judged (CI of 81d58c3, with the timing path as transistors, D9). Before D9 phase 5 stood 4.88 ps away at tt (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
    * - R4
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - fast_line and fast_line_b are single nodes of about 0.13 and 0.3 pF. Drawn as minimum met1 along 15 stages, the far switch would see the edge about 20 ps after the near one, so the switch instant would move with the ring's phase.
      - serious
      - The lines run on 1 um met3 from drivers in the middle of the row. The layout script computes each line's R and C from the kit's extraction rules at the maximum corner and fails above 2 ps: 14.1 Ohm, 134 fF and 1.89 ps for fast_line, 12.2 Ohm, 125 fF and 1.53 ps for fast_line_b. ``make ladder`` runs the sweep once with each line split into a ladder of those resistors along the stage order (bench ``sweep_ladder``, no row).
-     - ``make ladder`` at tt: 1.61 ps rms and 4.81 ps peak with the ladders, against 1.93 and 5.62 ps with each line as one node in CI, so the lines' RC adds nothing that the sweep can see.
+     - ``make ladder`` at tt: 0.92 ps rms and 1.73 ps peak with the ladders, against 0.94 and 1.72 ps with each line as one node (CI of 81d58c3), so the lines' RC adds nothing that the sweep can see. The run before the timing path ran as transistors (1.61 against 1.93 ps rms) differed by less than the bridge's scatter (D9) and could not show this.
    * - D4
      - The corner rows ran conv_ctrl in d_cosim with one 250 ps output delay at every corner, and ``fast`` came from a buf_2 there but from an o21ai_0 in the synthesized netlist.
      - serious
@@ -120,8 +120,8 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D9
      - XSPICE's analog-to-digital bridge sees a crossing only at an accepted time point, so on the 10 ps largest step it passed each clock edge on to the logic 0 to 10 ps late at random, and every switch of ``fast`` with it. The first switch to slow of sweep phase 5 at tt fell 6.6 ps late, which moved that conversion by about 3.8 ps and left the model row at 4.88 ps against 3 ps. The same lag carried about a third of the variance of the 1.93 ps rms at tt.
      - serious
-     - The timing path from ref_buf's and ring_buf's outputs to ``fast`` runs as kit-cell transistors in every conversion bench, clocked straight from the buffers: the two dfrtp_1 that hold flag_ref and flag_ring, the xor2_1, the o21ai_0 with the nand2_1 on its input, and the named buf_4, cut from the synthesized netlist by the build. The digital gates keep their own copies of both flags for the counters and the state, and feed the path's data, reset and test inputs through bridges that settle half a period or more before the clocks. The model's block runs switch the ring through the same cells.
-     - ``sweep``, which prints the delay of each conversion's first switch to slow after R_0 (from ref_buf's output crossing) and first switch back after E_0 (from ring_buf's output crossing). Side by side at tt on one machine, ``signoff sim signoff/kaoringstamp.toml sweep --corner tt`` on the landed bench (24adea3, with those three nodes saved) and on this one: the first switch to slow took 829.41 to 837.34 ps (7.94 ps spread) and now 597.39 to 598.00 ps (0.61 ps), the first switch back 830.04 to 839.71 ps (9.67 ps) and now 630.75 to 631.21 ps (0.46 ps). The sweep's error went from 1.93 to 0.86 ps rms and from 5.62 to 1.56 ps peak at tt, from 4.43 to 4.00 ps and 7.44 to 7.05 ps at ss_cold, and from 0.85 to 0.41 ps and 1.65 to 0.85 ps at ff_hot. The model row went from 4.88 to 1.57 ps at tt, 2.03 to 1.63 ps at ss_cold and 2.49 to 1.32 ps at ff_hot. The remaining spread of the switch to slow follows the Start pulse: a long one leaves start_level high, which sits on the nand2_1 in front of the o21ai_0, and those conversions switch 0.5 ps later at tt and 0.9 ps later at ss_cold. One conversion now costs 1.21 times the landed one (413 against 342 CPU seconds for phase 5 at tt, started together).
+     - The timing path from ref_buf's and ring_buf's outputs to ``fast`` runs as kit-cell transistors in every conversion bench, clocked straight from the buffers: the two dfrtp_1 that hold flag_ref and flag_ring, the xor2_1, the o21ai_0 with the nand2_1 on its input, and the named buf_4, cut from the synthesized netlist by the build, with the gates that the rest of the logic hangs on both flags. The digital gates keep their own copies of both flags for the counters and the state, and feed the path's data, reset and test inputs through bridges that settle half a period or more before the clocks. The model's block runs switch the ring through the same cells.
+     - ``sweep``, which prints the delay of each conversion's first switch to slow after R_0 (from ref_buf's output crossing) and first switch back after E_0 (from ring_buf's output crossing). At tt, the landed bench (``signoff sim signoff/kaoringstamp.toml sweep --corner tt`` on commit 24adea3, with those three nodes saved) gave 829.41 to 837.34 ps for the first switch to slow (7.94 ps spread) and 830.04 to 839.71 ps for the first switch back (9.67 ps), and CI of commit 81d58c3 gives 881.48 to 882.13 ps (0.65 ps) and 927.41 to 927.69 ps (0.28 ps), both on one machine. The spreads are 0.98 and 0.40 ps at ss_cold and 0.43 and 0.16 ps at ff_hot. What spread is left follows the Start pulse: a long one leaves start_level high on the nand2_1 in front of the o21ai_0, and those conversions switch to slow 0.45 ps later at tt and 0.85 ps later at ss_cold. The sweep's error went from 1.93 to 0.94 ps rms and 5.62 to 1.72 ps peak at tt, from 4.43 to 2.99 ps and 7.44 to 7.39 ps at ss_cold, and from 0.85 to 0.42 ps and 1.65 to 0.86 ps at ff_hot (CI of bea338c against CI of 81d58c3). The model row went from 4.88 to 1.83 ps at tt, and from 2.03 to 3.66 ps at ss_cold and 2.49 to 1.37 ps at ff_hot, where it is printed and not judged. At ss_cold that is over the 2 ps budget; see the failure note on the model at ss_cold. One conversion run costs 1.21 times the landed one (413 against 342 CPU seconds for phase 5 at tt, the two started together, before the flags carried their loads).
    * - D10
      - The flow timed its slow corner with ss_100C_1v60, although ss_n40C_1v60 is slower for the cells that conv_ctrl uses (dfrtn_1 clock to output 8%, xor2_1 16%) and is the library nearest ss_cold. Timed there with the landed SDC (ring_clk 2.143 ns) and the 5% derate, the routed design missed setup on the ring counter's restart (flag_ring_last through xnor2_4 and nand2_1 into edges[0]) by 0.19 ns, on the ring count's load by 0.11 ns and on the half-cycle hand-over into flag_ring by 0.10 ns. The SDC set no clock uncertainty and left every crossing between clk_ref and ring_clk unconstrained.
      - serious
@@ -136,7 +136,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - A budget of 1 ps of spread over all switches of a conversion fails by construction: a rising and a falling flag_ref, and the XOR's two arcs, differ by tens of picoseconds.
      - minor
      - The spread is budgeted for one switch across the 16 conversions, and the model takes one latency for each side and each direction of the flag that moved.
-     - ``sweep``, the spread printed above, and the four latencies of the block runs, each over 8 switches. At tt the switch to slow takes 598.1 ps with flag_ref rising and 624.8 ps with it falling, and the switch back 630.9 ps with flag_ring rising and 699.5 ps with it falling, each within 1.2 ps over its 8 switches. At ss_cold the four are 990.5, 1052.8, 1079.8 and 1237.2 ps, and at ff_hot 450.2, 461.5, 466.9 and 503.3 ps.
+     - ``sweep``, the spread printed for D9, and the four latencies of the block runs, each over 8 switches (CI of 81d58c3). At tt the switch to slow takes 881.9 ps with flag_ref rising and 784.2 ps with it falling, and the switch back 927.4 ps with flag_ring rising and 858.4 ps with it falling, each within 1 ps over its 8 switches. At ss_cold the four are 1481.2, 1269.8, 1580.7 and 1452.0 ps, and at ff_hot 680.0, 582.0, 713.6 and 628.2 ps.
    * - T5
      - conv_ctrl's die at 30% utilization is 6,982 um2, so the macro with the ring exceeds 10,000 um2 before wiring.
      - minor
@@ -146,9 +146,9 @@ The plan was reviewed before any design work, from the specification and the pla
 Records
 -------
 
-These runs cover R3, D3, D4, D7 and D8. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7 and the traced conversions of R3, which were made by hand as described below.
+These runs cover R3, D3, D4, D7 and D8. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7 and the traced conversions of R3, which were made by hand as described below. The ladder was run again with the timing path as transistors. The macro runs at ss_cold and ff_hot (D4), the switch-step runs (D7) and the offset's sensitivity (D8) were made on the circuit and benches of commit 24adea3 and have not been run again.
 
-The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 1.61 ps rms and 4.81 ps peak at tt, 16 conversions, against 1.93 and 5.62 ps in CI with each line as one node.
+The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 0.92 ps rms and 1.73 ps peak at tt, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI of 81d58c3, both with the timing path as transistors. On the circuit and benches of commit 24adea3, with the bridges in the path, it gave 1.61 ps rms and 4.81 ps peak against 1.93 and 5.62 ps.
 
 The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
 
@@ -173,7 +173,7 @@ The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in t
      - -0.89
      - 0.97
 
-Error against Start phase at ss_cold (D7), in ps with the mean removed. First cut: the schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). Drawn ring: the extracted ring with the digital view (CI). D7 is not removed, so the second row is the design as it stands, not a fix. Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
+Error against Start phase at ss_cold (D7), in ps with the mean removed. First cut: the schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). Drawn ring: the extracted ring with the digital view (CI of bea338c). The third row is the same ring with the timing path to ``fast`` as transistors (D9). D7 is not removed, so the last two rows are the design as it stood and as it stands, not a fix. Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,24 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. First cu
      - -2.46
      - -2.35
      - 4.43
+   * - Drawn ring, timing path as transistors (CI of 81d58c3)
+     - -1.63
+     - -2.07
+     - -0.51
+     - -0.08
+     - 3.13
+     - 1.08
+     - 5.29
+     - 7.39
+     - 1.27
+     - -1.39
+     - -1.23
+     - -1.70
+     - -3.78
+     - -4.20
+     - 0.01
+     - -1.51
+     - 2.99
 
-The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps. With the timing path as transistors (D9) and the model taking one latency for each side and each direction of the flag, from block runs that switch the ring through the same cells, every phase agrees within 1.57 ps at tt, the mean difference being +1.00 ps. The steps are now timed from the crossing of ``fast`` itself rather than from the bridge's ramp.
+The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps. With the timing path as transistors (D9) and the model taking one latency for each side and each direction of the flag, from block runs that switch the ring through the same cells, every phase agrees within 1.83 ps at tt, with a mean difference of +1.15 ps (CI of 81d58c3). The steps are now timed from the crossing of ``fast`` itself rather than from the bridge's ramp.
 

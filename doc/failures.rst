@@ -109,7 +109,7 @@ The first model put each ring edge exactly at its target phase when it fired. A 
 
 Model against transistors at one phase
 --------------------------------------
-At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run. These three attempts changed only the model, on a bench whose switches moved at random, so they do not show the row out of reach. The cause was removed in the bench: the cells from the clock buffers to ``fast`` now run as transistors, clocked straight from the buffers, and the first switch of each side spreads over 0.61 and 0.46 ps across the 16 conversions at tt, where it spread over 7.9 and 9.7 ps. The model takes a latency for each side and each direction of the flag that moved, because they differ by up to 69 ps at tt, and every phase then agrees within 1.57 ps at tt (design review, D9 and T4).
+At tt the model decodes 15 of the 16 sweep phases within about 2 ps of the transistors, and phase 5 about 4 to 5 ps away, against the 3 ps of the specification. Traced edge by edge against a rerun of that conversion with the ring clock and ``fast`` saved, the model and the transistors stay within 0.0005 ring periods through the first fast stretch, and part at the first switch to slow: there the transistor run's ``fast`` fell 837.3 ps after the logic's clock crossed, where every other switch of the runs traced took 830.7 ps. XSPICE's input bridge sees a crossing only at a time point of the analog solution, so with the 10 ps largest step an event can come up to a step late, and the ring's phase step takes 6.6 ps times f_H - f_L, 0.0023 periods, which ten cycles carry into a 4 ps decoded difference. The switches back to fast, timed from ring_clk through the same kind of bridge, spread over 832 to 838 ps in the same way. Three versions of the block runs were tried: steps fitted from every slow edge (7.9 ps, most of it an offset, because the phase still creeps for a few ns after the switch), from slow edges settled 3 ns after it (4.9 ps), and with the digital path's delays measured through a probe of bridges in the block runs instead of assumed (4.3 to 4.9 ps, the mean offset within 0.5 ps). The model cannot follow the time-step error of the transistor run. These three attempts changed only the model, on a bench whose switches moved at random, so they do not show the row out of reach. The cause was removed in the bench: the cells from the clock buffers to ``fast`` now run as transistors, clocked straight from the buffers, and the first switch of each side spreads over 0.65 and 0.28 ps across the 16 conversions at tt, where it spread over 7.9 and 9.7 ps. The model takes a latency for each side and each direction of the flag that moved, because they differ by up to 98 ps at tt, and every phase then agrees within 1.83 ps at tt in CI of commit 81d58c3 (design review, D9 and T4).
 
 Model ran out of memory on long records
 ---------------------------------------
@@ -130,6 +130,10 @@ With the counter reset to one, its bit 0 became a dfstp_2, whose clock to output
 Snapshot enable through a multiplexer
 -------------------------------------
 With the counter met, the snapshots' enable missed setup at ss_n40C_1v60 by 0.18 ns: flag_ring drove a split buffer and the select inputs of mux2_4 cells (0.70 ns for the select alone) in front of dfrtp_1 data inputs (0.37 ns of setup). The flow's repair, under the fast corner's period in its single session, saw the slow corner's ring paths miss by 1.13 ns and gave up on them. Under the slow corner's figures it reached -0.045 ns before routing, and the routed design still missed by 0.19 ns. The snapshots now have no reset, so each bit maps to an edfxtp_1, whose enable setup takes the place of the multiplexer and the data setup, and the routed design meets setup by 0.040 ns there. Every snapshot is loaded at E_i before the reference side reads it, so it needs no reset.
+
+Model at ss_cold after the flags carried their loads
+----------------------------------------------------
+With the timing path as transistors but its flags loaded by one gate each, the model agreed with the transistors within 1.63 ps at ss_cold (``signoff sim`` of the sweep, before the free-running ring counter). The path now carries the gates that the rest of the plain synthesized netlist hangs on each flag: flag_ref drives ten more gates and flag_ring thirteen, about 26 um of gate each, from a dfrtp_1. At ss_cold the switch to slow then comes 1.27 to 1.48 ns after ref_buf's edge and the switch back 1.45 to 1.58 ns after ring_buf's, with slow edges on both flags, and in CI of commit 81d58c3 the model row at ss_cold reads 3.66 ps (at phases 7 and 14; mean -1.41 ps), over the 2 ps budget, while tt (1.83 ps) and ff_hot (1.37 ps) stay within it. The fit of the phase step at the switch to slow leaves 0.69 ps of fast running where it left 0.29 ps, so the switch's step depends more on where it lands when ``fast`` moves from slower edges, as in D7, but the cause was not pinned down by a run. The ring counter changed in the same step, so the two were not separated. The row is judged at tt only and is met there. A fix to try is a second flip-flop for flag_ref, loaded on the same edge from the same synchronous data, so that the path's flip-flop drives the XOR alone. flag_ring cannot be split that way, because it is the second stage of the ring side's synchronizer, and two flip-flops on an unresolved first stage could decide E_i differently; a buffer after it would take its fan-out instead, at the cost of the snapshots' setup margin at ss_n40C_1v60.
 
 Jitter bench timed out waiting for a core
 ------------------------------------------

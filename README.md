@@ -64,7 +64,7 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view, and the macro bench as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit bea338c, on a machine with 8 cores, took 2,086 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s.
+The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit bea338c, on a machine with 8 cores, took 2,086 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s.
 
 <!-- results_table begin: results -->
 
@@ -95,13 +95,13 @@ Hand-written from the CI run on a clean clone of commit bea338c, until `scripts/
 
 <!-- results_table end: results -->
 
-The routed die measures 4,624 um2 at 60% starting utilization.
+The flow bench routes conv_ctrl on a die of 4,624 um2, with 3,089 um2 of cells at 76% of the core after the clock tree and timing repair, from a placement at 60% utilization (CI of 81d58c3).
 
 At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
 
-In the CI run of bea338c the ring ran at f_H 622 MHz and f_L 267 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns), and one stage's switch gates left off fast_line fail LVS.
+In CI of 81d58c3 the ring ran at f_H 622 MHz and f_L 267 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns at ss_cold), and one stage's switch gates left off fast_line fail LVS.
 
-In the CI run of bea338c the model row missed at tt at one phase of 16 (phase 5), with the other 15 within 2.03 ps (Design failures, "Model against transistors at one phase"). The sweep prints the conversion time and the model's deviation at every corner, but the specification judges each at one corner only.
+The model row is met at tt, where every phase agrees with the transistors within 1.83 ps (CI of 81d58c3). The sweep prints the model's deviation and the conversion time at every corner, but the specification judges each at one corner only: at ss_cold the model is 3.66 ps from the transistors at its worst phase, over the 2 ps budget of the design (design failures, "Model at ss_cold after the flags carried their loads"), and 1.37 ps at ff_hot.
 
 The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm, and its Nutt interval (rearm_interval) and the ring edges from re-arm to the second Start (rearm_idle_edges) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm, after which no ring edge may follow re-arm at any corner (span_idle_edges).
 
