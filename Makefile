@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all setup conversion gates synth path cells pins layout extract layout-png test signoff results logic-corners crossed ladder sensitivity timing-corners plots inl nutt calibration clean
+.PHONY: all setup conversion gates synth path cells pins layout extract layout-png test signoff results logic-corners crossed ladder sensitivity timing-corners transit switch-step plots inl nutt calibration clean
 
 all: gates synth path cells pins layout extract
 
@@ -154,6 +154,21 @@ timing-corners: all
 	for corner in lib_slow lib_slow_hot lib_fast; do \
 		signoff sim benches/timing_corners.toml ring_clock --corner $$corner --samples 0 2>&1 | tee $(BUILD)/records/ring_clock.$$corner.log || exit 1; \
 	done
+
+# The ring's stage transits held fast and held slow, with their speed-ups, at the three corners and
+# the skewed processes, and its phase step against where a switch to slow lands at ss_cold; once,
+# outside CI, on the extracted ring
+TRANSIT := tt ss_cold ff_hot sf fs
+transit: $(foreach corner,$(TRANSIT),$(BUILD)/records/transit.$(corner).log)
+
+$(BUILD)/records/transit.%.log: all
+	mkdir -p $(dir $@)
+	signoff sim benches/ring_step.toml transit --corner $* --samples 0 2>&1 | tee $@.part
+	mv $@.part $@
+
+switch-step: all
+	mkdir -p $(BUILD)/records
+	signoff sim benches/ring_step.toml switch_step --corner ss_cold --samples 0 2>&1 | tee $(BUILD)/records/switch_step.ss_cold.log
 
 # One conversion at two supplies and two temperatures around typical, once, outside CI, and the
 # decoded offset's sensitivity to each
