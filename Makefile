@@ -51,9 +51,9 @@ $(BUILD)/spice/conv_ctrl_path.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout: $(BUILD)/gds/sro_ring.gds
 
-$(BUILD)/gds/sro_ring.gds: layout/sro_ring.py
+$(BUILD)/gds/sro_ring.gds: layout/sro_ring.py spice/sro_ring.spice kaoringstamp/ring_sizes.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/sro_ring.py $@ | tee $(BUILD)/gds/sro_ring.log
+	$(PYTHON_EXE) layout/sro_ring.py $@ spice/sro_ring.spice | tee $(BUILD)/gds/sro_ring.log
 
 # The datasheet's error plot from the last signoff run's sweep logs, committed
 SWEEP_LOGS := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/signoff/kaoringstamp/spec/sweep/$(corner)/command.log)

@@ -1,14 +1,15 @@
 # sro_ring layout
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# device widths in um, as in spice/sro_ring.spice
-STAGE = dict(wmp=2.9, wmn=1.25, wdp=6.0, wdn=2.6, wsp=15.0, wsn=6.5, wep=24.0, wen=10.4, hold=0.42, couple=0.42)
-STAGE0 = dict(STAGE)
-RELEASE = dict(xpa=2.5, xpb=2.5, xna=24.0, xnb=2.0, xrelp=8.0, xreln=0.42)
-DRIVER = dict(xfcp=20.0, xfcn=10.0, xfip=3.2, xfin=1.6, xftp=20.0, xftn=10.0)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kaoringstamp import ring_sizes  # noqa: E402
+
+SCHEMATIC = "spice/sro_ring.spice"
 
 LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
              mcon=(67, 44), met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20),
@@ -46,11 +47,17 @@ MARGIN, GAP = 0.15, 0.30
 # same gap, and the fast lines never face a ring track. The tracks are minimum width at a
 # 1 um gap, to keep their sidewall coupling small.
 FAST_Y, FAST_WIDTH, DROP_WIDTH = 1.60, 1.0, 0.90
-SWITCH_WIDTH, SWITCH_CUTS, DROP_CUTS = 0.40, 2, 2
+SWITCH_WIDTH, SWITCH_CUTS = 0.40, 2
 TRACK_WIDTH, TRACK_PITCH = 0.30, 1.30
 RIGHTWARD_Y = CENTRE - TRACK_PITCH
 LEFTWARD_Y = CENTRE - 2 * TRACK_PITCH
 SHIELD_Y = (CENTRE - 3 * TRACK_PITCH, CENTRE, CENTRE + 3 * TRACK_PITCH)
+
+# A fast line is drawn at its narrowest width that meets the RC limit. It widens away from the
+# centre, so that its gap to the shield and its switch cuts at FAST_Y stay where they are, and
+# its drop cuts sit in as many rows as its width holds.
+LINE_WIDTHS = [round(FAST_WIDTH + 0.1 * step, 2) for step in range(11)]
+
 # Offset of the output stubs from the input. It leaves 0.42 um between the two track ends at a
 # stage, over the 0.3 um met3 spacing.
 STUB = 0.72
@@ -224,18 +231,19 @@ class Rows:
 class Plan:
     """Columns of a stage, left to right, and the x of every vertical wire in it."""
 
-    def __init__(self, sizes, width=0.0):
+    def __init__(self, sizes):
         self.sizes = sizes
         widths = [max(span(sizes["wmp"], P_TALLEST), span(sizes["wmn"], N_TALLEST)),
                   max(span(sizes["wdp"], P_TALLEST), span(sizes["wdn"], N_TALLEST)),
                   max(span(sizes["wsp"], P_TALLEST), span(sizes["wsn"], N_TALLEST), 1.16),
-                  max(span(sizes["wep"], P_TALLEST), span(sizes["wen"], N_TALLEST), span(sizes["hold"], N_TALLEST), 3.20),
-                  max(span(sizes["couple"], N_TALLEST), 1.00)]
+                  max(span(sizes["wep"], P_TALLEST), span(sizes["wen"], N_TALLEST), span(sizes["holdp"], P_TALLEST),
+                      span(sizes["holdn"], N_TALLEST), 3.20),
+                  max(span(sizes["couplep"], P_TALLEST), span(sizes["couplen"], N_TALLEST), 1.00)]
         self.columns, x = [], MARGIN
         for column in widths:
             self.columns.append(x)
             x += column + GAP
-        self.width = max(round(x - GAP + MARGIN, 3), width)
+        self.width = round(x - GAP + MARGIN, 3)
         self.input = self.columns[1] - GAP / 2
         self.fast = self.columns[2] + 0.365
         self.fastb = self.fast + SWITCH_WIDTH + 0.16
@@ -274,14 +282,14 @@ def half(name, plan, side, tie):
     # draw the supply enable and hold
     if a:
         rows.device(enable, "p", sizes["wep"], "vdd", "vpa", [plan.release])
-        rows.device(enable, "n", sizes["hold"], "vss", "out", [plan.release])
+        rows.device(enable, "n", sizes["holdn"], "vss", "out", [plan.release])
     else:
-        rows.device(enable, "p", sizes["hold"], "vdd", "out", [plan.release])
+        rows.device(enable, "p", sizes["holdp"], "vdd", "out", [plan.release])
         rows.device(enable, "n", sizes["wen"], "vss", "vnb", [plan.release])
 
     # draw the cross-coupling pair
-    rows.device(couple, "p", sizes["couple"], "vdd", "out", [plan.couple])
-    rows.device(couple, "n", sizes["couple"], "vss", "out", [plan.couple])
+    rows.device(couple, "p", sizes["couplep"], "vdd", "out", [plan.couple])
+    rows.device(couple, "n", sizes["couplen"], "vss", "out", [plan.couple])
 
     # contact the gates and take them to the stage's wires
     rows.gate(plan.input)
@@ -364,26 +372,26 @@ def block(name, width, devices, gates, tracks):
     return cell, rows
 
 
-def release_block(plan):
+def release_block(plan, widths):
     """Release NOR and inverter, with the inverter's gate over stage 0's releaseb wire."""
     tracks = (dict(releaseb=1.62, release=1.22), dict(releaseb=3.25, mid=3.65, release=4.05))
     start = MARGIN
-    run = start + span(RELEASE["xna"], N_TALLEST) + 0.50
-    invert = run + max(span(RELEASE["xnb"], N_TALLEST), span(RELEASE["xpb"], P_TALLEST)) + GAP
-    width = invert + max(span(RELEASE["xreln"], N_TALLEST), span(RELEASE["xrelp"], P_TALLEST)) + MARGIN
+    run = start + span(widths["xna"], N_TALLEST) + 0.50
+    invert = run + max(span(widths["xnb"], N_TALLEST), span(widths["xpb"], P_TALLEST)) + GAP
+    width = invert + max(span(widths["xreln"], N_TALLEST), span(widths["xrelp"], P_TALLEST)) + MARGIN
     offset = plan.releaseb - (invert + 0.365)
     release = plan.release - offset
     cell, rows = block("sro_release", width, [
-        (start, "n", RELEASE["xna"], "vss", "releaseb"),
-        (start, "p", RELEASE["xpa"], "vdd", "mid"),
-        (run, "n", RELEASE["xnb"], "vss", "releaseb"),
-        (run, "p", RELEASE["xpb"], "mid", "releaseb"),
-        (invert, "n", RELEASE["xreln"], "vss", "release"),
-        (invert, "p", RELEASE["xrelp"], "vdd", "release")],
+        (start, "n", widths["xna"], "vss", "releaseb"),
+        (start, "p", widths["xpa"], "vdd", "mid"),
+        (run, "n", widths["xnb"], "vss", "releaseb"),
+        (run, "p", widths["xpb"], "mid", "releaseb"),
+        (invert, "n", widths["xreln"], "vss", "release"),
+        (invert, "p", widths["xrelp"], "vdd", "release")],
         [start + 0.365, run + 0.365, invert + 0.365], tracks)
 
     # cover the start_fast input device with the low-threshold implant
-    fingers, finger = split(RELEASE["xna"], N_TALLEST)
+    fingers, finger = split(widths["xna"], N_TALLEST)
     box(cell, "lvtn", start - 0.18, N_TOP - finger - 0.18, start + 0.30 + 0.43 * fingers + 0.18, N_TOP + 0.18)
 
     # run releaseb and release down to stage 0
@@ -397,25 +405,25 @@ def release_block(plan):
     return cell, offset, dict(start_fast=start + 0.365, run=run + 0.365)
 
 
-def driver_block(plan):
+def driver_block(plan, widths):
     """Fast-line drivers, with their output wires dropping into the stage beside its releaseb wire."""
     tracks = (dict(fast_line_b=1.62, fast_in_b=1.22, fast_line=0.82), dict(fast_line_b=3.25, fast_in_b=3.65, fast_line=4.05))
     first = MARGIN
-    second = first + max(span(DRIVER["xfcn"], N_TALLEST), span(DRIVER["xfcp"], P_TALLEST)) + GAP
-    third = second + max(span(DRIVER["xfin"], N_TALLEST), span(DRIVER["xfip"], P_TALLEST)) + GAP
+    second = first + max(span(widths["xfcn"], N_TALLEST), span(widths["xfcp"], P_TALLEST)) + GAP
+    third = second + max(span(widths["xfin"], N_TALLEST), span(widths["xfip"], P_TALLEST)) + GAP
     fast = second - GAP / 2
-    inner = third + 0.365 + 0.43 * (max(split(DRIVER["xftp"], P_TALLEST)[0], split(DRIVER["xftn"], N_TALLEST)[0]) - 1)
+    inner = third + 0.365 + 0.43 * (max(split(widths["xftp"], P_TALLEST)[0], split(widths["xftn"], N_TALLEST)[0]) - 1)
     offset = plan.releaseb - 0.10 - inner
     drops = dict(fast_line=plan.releaseb + 0.85 - offset, fast_line_b=plan.releaseb + 1.95 - offset)
     supply = plan.strap - offset
     assert plan.releaseb + 1.95 + DROP_WIDTH / 2 + 0.30 <= plan.out_a - 0.15, "enable column too narrow for the driver wires"
     cell, rows = block("sro_driver", drops["fast_line_b"] + 0.60, [
-        (first, "n", DRIVER["xfcn"], "vss", "fast_line_b", [fast]),
-        (first, "p", DRIVER["xfcp"], "vdd", "fast_line_b", [fast]),
-        (second, "n", DRIVER["xfin"], "vss", "fast_in_b", [fast]),
-        (second, "p", DRIVER["xfip"], "vdd", "fast_in_b", [fast]),
-        (third, "n", DRIVER["xftn"], "vss", "fast_line", [inner]),
-        (third, "p", DRIVER["xftp"], "vdd", "fast_line", [inner])],
+        (first, "n", widths["xfcn"], "vss", "fast_line_b", [fast]),
+        (first, "p", widths["xfcp"], "vdd", "fast_line_b", [fast]),
+        (second, "n", widths["xfin"], "vss", "fast_in_b", [fast]),
+        (second, "p", widths["xfip"], "vdd", "fast_in_b", [fast]),
+        (third, "n", widths["xftn"], "vss", "fast_line", [inner]),
+        (third, "p", widths["xftp"], "vdd", "fast_line", [inner])],
         [fast, inner], tracks)
 
     # join fast_in_b to the second inverter's gates, and reach the output tracks
@@ -444,6 +452,28 @@ def track(cell, y, x1, x2):
         box(cell, "met3", x1, centre - TRACK_WIDTH / 2, x2, centre + TRACK_WIDTH / 2)
 
 
+def fast_line(net, width):
+    """Bottom and top edge of a fast line, and the rows of drop cuts that it holds."""
+    inner = FAST_Y + FAST_WIDTH / 2
+    bottom, top = (inner - width, inner) if net == "fast_line" else (H - inner, H - inner + width)
+    return bottom, top, int((width - 0.33) / 0.4 + 1e-9) + 1
+
+
+def line_rc(net, width, x, drop_top, gates, length):
+    """R in ohm from the driver to the farthest gate contact, C in fF of the whole line, its stage
+    wires and its drop, and that gate's distance in um. R times C bounds the Elmore delay."""
+    y, pad = (FAST_Y, N_PAD) if net == "fast_line" else (H - FAST_Y, P_PAD)
+    bottom, top_edge, cuts = fast_line(net, width)
+    far = max(abs(gate - x) for gate in gates)
+    low, high = switch_span(pad, y)
+    drop = wire("met2", drop_top - (bottom + top_edge) / 2, DROP_WIDTH)
+    line = wire("met3", far, width)
+    reach = wire("met2", max(abs(y - pad), abs(y - (H - pad))), SWITCH_WIDTH)
+    resistance = drop[0] + line[0] + reach[0] + VIA2_OHM / (2 * cuts) + VIA2_OHM / (2 * SWITCH_CUTS)
+    capacitance = drop[1] + wire("met3", length, width)[1] + len(gates) * wire("met2", high - low, SWITCH_WIDTH)[1]
+    return resistance, capacitance, far
+
+
 def connections(origins, plans, pitch):
     """Track, extent and via places of every stage-to-stage connection in half B."""
     span = 2 * pitch - STUB
@@ -470,12 +500,18 @@ def connections(origins, plans, pitch):
     return routes
 
 
-def main(path):
-    plan = Plan(STAGE, Plan(STAGE0).width)
-    first_plan = Plan(STAGE0, plan.width)
+def main(path, schematic):
+    # read every device width from the schematic
+    try:
+        sizes, release_widths, driver_widths = ring_sizes.read(Path(schematic).read_text())
+    except (OSError, ring_sizes.SizeError) as error:
+        print(f"error: widths from {schematic}: {error}", file=sys.stderr)
+        return 2
+    print(f"widths from {schematic}: " + " ".join(f"{name}={value:g}" for name, value in sizes.items()))
+
+    plan = Plan(sizes)
     pitch = plan.width
     stage_cell = stage("sro_stage", plan)
-    first_cell = stage_cell if STAGE0 == STAGE else stage("sro_stage0", first_plan)
     dummy_cell = stage("sro_dummy", plan, tie=True)
     top = layout.create_cell("sro_ring")
     length = SLOTS * pitch
@@ -496,18 +532,16 @@ def main(path):
             straps.append(strap)
             continue
         number = ORDER[slot - 1]
-        place(top, first_cell if number == 0 else stage_cell, x, 0)
+        place(top, stage_cell, x, 0)
         origins[number] = x
-        plans[number] = first_plan if number == 0 else plan
+        plans[number] = plan
         if number:
             # tie release high and releaseb low
             via1(top, x + plan.release, CENTRE, pad=False)
             via1(top, x + plan.releaseb, H - 0.25, pad=False)
     origins = dict(sorted(origins.items()))
 
-    # draw the fast lines over the stages and the shields along the row, tied to vss at the dummies
-    for y in (FAST_Y, H - FAST_Y):
-        box(top, "met3", pitch, y - FAST_WIDTH / 2, length - pitch, y + FAST_WIDTH / 2)
+    # draw the shields along the row, tied to vss at the dummies
     for y in SHIELD_Y:
         box(top, "met3", 0, y - TRACK_WIDTH / 2, length, y + TRACK_WIDTH / 2)
         for strap in straps:
@@ -550,50 +584,53 @@ def main(path):
 
     # take tap and tapb out of stage 0 as mirror images
     zero = origins[0]
-    vertical(top, zero + first_plan.out_a, H - N_TRACK["out"], H)
-    vertical(top, zero + first_plan.out_b, 0, N_TRACK["out"])
-    label(top, "met2", "tap", zero + first_plan.out_a, H - 0.15)
-    label(top, "met2", "tapb", zero + first_plan.out_b, 0.15)
+    vertical(top, zero + plan.out_a, H - N_TRACK["out"], H)
+    vertical(top, zero + plan.out_b, 0, N_TRACK["out"])
+    label(top, "met2", "tap", zero + plan.out_a, H - 0.15)
+    label(top, "met2", "tapb", zero + plan.out_b, 0.15)
 
     # stack the release gate on stage 0, with its own vdd strap
     middle = origins[ORDER[7]]
     print(f"placing the release gate on stage 0 and the fast drivers on stage {ORDER[7]}, mid-row")
-    release_cell, offset, inputs = release_block(first_plan)
+    release_cell, offset, inputs = release_block(plan, release_widths)
     place(top, release_cell, zero + offset, LIFT)
     for name, x in inputs.items():
         label(top, "met1", name, zero + offset + x, LIFT + N_PAD)
-    supply = zero + first_plan.strap
+    supply = zero + plan.strap
     vertical(top, supply, CENTRE - 0.16, LIFT + CENTRE + 0.16, 0.40)
     via1(top, supply, CENTRE)
     via1(top, supply, LIFT + CENTRE)
 
     # stack the fast drivers on the middle stage
-    driver_cell, offset, drops, tops, supply, fast = driver_block(plan)
+    driver_cell, offset, drops, tops, supply, fast = driver_block(plan, driver_widths)
     place(top, driver_cell, middle + offset, LIFT)
     label(top, "met1", "fast", middle + offset + fast, LIFT + N_PAD)
     vertical(top, middle + offset + supply, CENTRE - 0.16, LIFT + CENTRE + 0.16, 0.40)
     via1(top, middle + offset + supply, CENTRE)
-    lines = dict(fast_line=(FAST_Y, "fast", N_PAD), fast_line_b=(H - FAST_Y, "fastb", P_PAD))
-    delays = []
-    for net, x in drops.items():
-        x += middle + offset
-        y, gate, pad = lines[net]
-        vertical(top, x, y - 0.4, LIFT + tops[net] + 0.16, DROP_WIDTH)
-        for side in (-0.2, 0.2):
-            via2(top, x + side, y, cuts=DROP_CUTS)
+    drops = {net: middle + offset + x for net, x in drops.items()}
+    tops = {net: LIFT + y for net, y in tops.items()}
+    gates = {net: [x + getattr(plans[number], gate) for number, x in origins.items()]
+             for net, gate in (("fast_line", "fast"), ("fast_line_b", "fastb"))}
 
-        # Bound the Elmore delay by R from the driver to the farthest gate contact times C of
-        # the whole line, its stage wires and its drop.
-        far = max(abs(stage_x + getattr(plans[number], gate) - x) for number, stage_x in origins.items())
-        low, high = switch_span(pad, y)
-        drop = wire("met2", LIFT + tops[net] - y, DROP_WIDTH)
-        line = wire("met3", far, FAST_WIDTH)
-        reach = wire("met2", max(abs(y - pad), abs(y - (H - pad))), SWITCH_WIDTH)
-        resistance = drop[0] + line[0] + reach[0] + VIA2_OHM / (2 * DROP_CUTS) + VIA2_OHM / (2 * SWITCH_CUTS)
-        capacitance = drop[1] + wire("met3", length - 2 * pitch, FAST_WIDTH)[1] + 15 * wire("met2", high - low, SWITCH_WIDTH)[1]
-        delays.append(resistance * capacitance * 1e-3)
+    # size the fast lines
+    for width in LINE_WIDTHS:
+        figures = {net: line_rc(net, width, drops[net], tops[net], gates[net], length - 2 * pitch) for net in drops}
+        delays = [resistance * capacitance * 1e-3 for resistance, capacitance, _ in figures.values()]
+        if max(delays) <= RC_LIMIT_PS:
+            break
+    print(f"fast lines {width:.1f} um wide")
+
+    # draw the fast lines and drop the driver outputs onto them
+    for (net, x), delay in zip(drops.items(), delays):
+        bottom, top_edge, cuts = fast_line(net, width)
+        box(top, "met3", pitch, bottom, length - pitch, top_edge)
+        centre = (bottom + top_edge) / 2
+        vertical(top, x, centre - 0.2 * cuts, tops[net] + 0.16, DROP_WIDTH)
+        for side in (-0.2, 0.2):
+            via2(top, x + side, centre, cuts=cuts)
+        resistance, capacitance, far = figures[net]
         print(f"{net}: driver to farthest switch {far:.1f} um, R {resistance:.1f} ohm, "
-              f"C {capacitance:.0f} fF, RC {delays[-1]:.2f} ps (limit {RC_LIMIT_PS} ps)")
+              f"C {capacitance:.0f} fF, RC {delay:.2f} ps (limit {RC_LIMIT_PS} ps)")
 
     # label the supplies
     label(top, "met1", "vdd", middle + plan.input, CENTRE)
@@ -611,4 +648,5 @@ def main(path):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sro_ring.gds"))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sro_ring.gds",
+                  sys.argv[2] if len(sys.argv) > 2 else SCHEMATIC))

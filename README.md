@@ -43,6 +43,8 @@ For calibration, TEST puts the macro in test mode. A Start edge then starts the 
 
 The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 180.3 x 19.3 um, 3,470 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`).
 
+The script takes every device width from `spice/sro_ring.spice`: the stage sizes from the defaults of `sro_stage`, the other widths as written. It stops with an error where a device, a default or a readable width is missing, so the drawing can never differ from the schematic. A width is split into equal fingers on the 5 nm grid, so choose widths that divide into few of them (18 um makes 6 p fingers, 18.5 um makes 10) to keep the stage pitch down. Each fast line is 1 um wide, and is widened away from the ring's centre, 0.1 um at a time, where its RC bound would otherwise exceed 2 ps.
+
 ![sro_ring layout](doc/sro_ring_layout.png)
 
 ## Pins
