@@ -55,13 +55,13 @@ let fast_period = (t_last - t_first) / 4
 let fast_offset = fast_sum / 5 - 5 * fast_period
 let spacing = fast_period / 15 * 2.25 / 8
 let first_switch = t_last + 0.5 * fast_period
-let bound_ns = (t_last + 19 * fast_period) * 1e9
+let bound = t_last + 19 * fast_period
 set half = "$&half"
 set fast_period = "$&fast_period"
 set fast_offset = "$&fast_offset"
 set spacing = "$&spacing"
 set first_switch = "$&first_switch"
-set bound_ns = "$&bound_ns"
+set bound = "$&bound"
 destroy all
 set step_min = 1e9
 set step_max = -1e9
@@ -72,7 +72,7 @@ while $run < 8
   let switch_s = $first_switch + $run * $spacing
   let at_ns = switch_s * 1e9
   alter vt_slow dc = $&at_ns
-  tran 10p $bound_ns 0 10p
+  tran 10p $bound 0 10p
   let switch_s = $first_switch + $run * $spacing
   let fast_phase = (switch_s - $fast_offset) / $fast_period
 
