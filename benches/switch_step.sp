@@ -33,8 +33,8 @@ cwdum dummy_clk 0 10f
 .options klu
 .tran 10p 20n 0 10p
 
-* The switch lands at eight times spread over a little more than two stage delays of the fast
-* ring, half a period after its seventh rising edge. The ring phase is fitted on the tap's rising
+* The switch lands at eight times spread over 1.4 periods of the step's ripple, which is two stage
+* delays of the fast ring, from half a period after its seventh rising edge. The ring phase is fitted on the tap's rising
 * edges, 3 to 7 of a run held fast and 3 to 6 after the switch, when the phase has stopped creeping,
 * and the step is the slow phase less the fast phase at the switch, in time of the slow ring. An
 * instant change of frequency would give the same step wherever the switch lands. Scalars pass
@@ -53,7 +53,7 @@ meas tran t_first when v(tap)=$&half rise=3 > /dev/null
 meas tran t_last when v(tap)=$&half rise=7 > /dev/null
 let fast_period = (t_last - t_first) / 4
 let fast_offset = fast_sum / 5 - 5 * fast_period
-let spacing = fast_period / 15 * 2.25 / 8
+let spacing = fast_period / 15 * 1.4 / 8
 let first_switch = t_last + 0.5 * fast_period
 let bound = t_last + 19 * fast_period
 set half = "$&half"

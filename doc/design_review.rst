@@ -110,8 +110,8 @@ The plan was reviewed before any design work, from the specification and the pla
    * - D7
      - At ss_cold the decoded error grew steadily with the Start phase, about 3.7 ps across one period, as a gain error near 4e-4 would.
      - serious
-     - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only ideal complementary sources on the two fast lines gave less: 13 ps when they follow ``fast``, and 12, 12 and 16 ps as linear ramps of 40, 100 and 200 ps, and still 16 and 19 ps with one line 20 ps after the other. A 400 ps ramp gave 46 ps, most of it at one switch phase. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' skew, the supply and the drivers' strength account for little of it. What the ideal ramps do that the real drivers do not was not pinned down, and the next suspect is the slow tail of a real edge, in which the switches turn off. No change to the ring was made. The rows hold at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model is to carry the step as a function of the switch phase (kaoringstamp architecture, Benches and rows).
-     - ``sweep`` at ss_cold, error against phase, and the switch-step runs, in the records below.
+     - Cause found, and not removed. It is not a calibration gain error: at ss_cold the ring's periods inside a conversion and during calibration agree within 1e-4, and betas formed from the tap itself and from the divided clock differ by only 1e-5 (beta2) and 6e-5 (beta1). Its cause is the step in ring phase at each switch from fast to slow, which depends on where the switch lands within a pair of stage transits. Calibration holds the ring in one mode and cannot see a step at a switch. Rerun with the ring clock and the fast line saved, the sweep's phases 0, 7, 12 and 15 at ss_cold show it inside a conversion: the delay that each fast, slow and fast round trip adds to the ring edges follows one smooth curve between 43.8 and 53.1 ps as the switch moves across two stage delays (T_H/15, 158 ps), through all 40 switches of the four runs, while the switch back to fast, which always comes a fixed time after E_i, adds the same 348 ps each time. Weighted by beta1^i and summed, these delays give the error differences between the four phases within 1 ps (phase 7 less phase 0: 9.8 ps from the delays, 10.8 ps decoded). The 16 Start phases lie 625 ps apart, almost exactly four of those 158 ps periods, so the fast ripple reaches them as the slow drift across phases seen before. The ring alone shows the same step: with the ring bench's switch moved in 26.4 ps steps at ss_cold on the extracted ring, the settled slow edges move by 22 ps peak to peak (about 10 ps of fast time) with a period of 158 ps, and four of those points rerun at a 2 ps largest step agree within 4 ps. Changes were tried on the schematic ring with the drawn node loads, each at eight switch times over 211 ps at ss_cold, against 28 ps peak to peak without them. Stages 1 to 14 without their series enables gave 56 ps, so the halves' different enables are not the cause. A supply of 1 mOhm in place of the bench's 1 Ohm gave 26 ps, so the drivers' current through the supply is not the cause either. The p-switch line's driver made 2.4 times wider, so that the line's edge (20 to 80%) shortens from 258 to 118 ps, near the n line's 100 ps, gave 24 ps, with that line then switching 140 ps before the other. Wider drivers on both lines (p 56 um, first inverter 16 and 8 um, n line 24 and 12 um), which switch the two lines 19 ps apart with 113 and 73 ps edges, gave 28 ps. Only ideal complementary sources on the two fast lines gave less: 13 ps when they follow ``fast``, and 12, 12 and 16 ps as linear ramps of 40, 100 and 200 ps, and still 16 and 19 ps with one line 20 ps after the other. A 400 ps ramp gave 46 ps, most of it at one switch phase. At the 10 ps largest step these figures scatter by about 4 ps. So the lines' skew, the supply and the drivers' strength account for little of it. What the ideal ramps do that the real drivers do not was not pinned down, and the next suspect is the slow tail of a real edge, in which the switches turn off. The rows held at ss_cold with margin (4.4 ps rms and 7.4 ps peak against 12 and 30 ps), and the model carries the step as a function of the switch phase (kaoringstamp architecture, Benches and rows). The mechanism was then found (D11) and removed at its source in the ring's sizing.
+     - ``sweep`` at ss_cold, error against phase, and the switch-step runs, in the records below; ``make switch-step`` since D11.
    * - D8
      - The decoded offset moves by about 417 ps between 1.62 and 1.98 V at tt (about 1.2 ps per mV), and by -94 ps from -30 to 85 C, on the schematic. The Nutt subtraction removes it only as far as both conversions of a measurement see the same supply.
      - serious for the user
@@ -127,6 +127,11 @@ The plan was reviewed before any design work, from the specification and the pla
      - serious
      - The slow corner is ss_n40C_1v60, with the ring clock of the extracted ring at ss, 1.60 V, -40 C. The ring counter runs free from the release. Two snapshots follow it one edge behind, each while flag_ring is at one level, and each freezes at E_i, the edge that moves flag_ring, with the count before E_i. At R_(i+1) the reference side subtracts the snapshot before from the one just frozen, starting from -1 for cycle 0, so count_ring keeps its meaning. No ring path compares two flags or restarts the counter, and the snapshots have no reset, so that each bit is an enable flip-flop (edfxtp_1). The SDC sets an uncertainty on ring_clk from the measured duty, holds the half-cycle hand-over to half the slow period (T3), bounds the snapshots' read at 4 ns, the two synchronizer inputs at one ring period and ring_rst's release at 5 ns, each without clock latency, and removes the hold checks between the clocks. Synthesis maps adders through ABC instead of the kit's adder cells, and the flow repairs under the slow corner's clock.
      - ``flow`` bench (``signoff sim signoff/kaoringstamp.toml flow``, routed design, 5% derate): setup and hold slack 0.040 and 0.089 ns at ss_n40C_1v60 (ring_clk 2.243 ns, uncertainty 65 ps), 0.470 and 0.106 ns at ff_n40C_1v95 (1.090 ns, 10 ps), no routing violation. The bench checks that the worst path of each exception runs between its registers under its max_delay (the snapshots' read has 0.147 ns of slack at the slow corner), and that all 22 endpoints between the clocks are under a max_delay with no hold check (``tests/test_flow.py``). ``make timing-corners`` on the extracted ring: f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, 833.92 and 348.14 MHz at ff, 1.95 V, -40 C; ring_clk's high and low times at most 122.1 and 14.6 ps apart, periods within 1.5 ps, so the uncertainty is half the difference plus the spread, 65 and 10 ps. ``logic`` bench: no failure in 101,754 checks with the new counter, its stalled-ring cases included. ``macro`` bench at tt with the logic as kit-cell transistors (``signoff sim signoff/kaoringstamp.toml macro --corner tt``, extracted ring): Nutt interval error -0.66 ps after a first Start held over re-arm, no ring edge from re-arm to the second Start, supply 0.386 mA, ring counts of 8 to 10 a cycle.
+   * - D11
+     - D7's mechanism: a stage's rising transit, pulled up by the p branches, sped up from slow to fast by less than its falling one. On the extracted ring (``make transit``, commit dcfdc95) the speed-ups were 2.193 and 2.485 at tt, 13.3% apart, and 9.4% apart at ss_cold, 10.1% at ff_hot, 12.2% at sf and 13.3% at fs. A switch landing in one kind of transit then steps the ring's phase differently from one landing in the other, with a period of two stage delays.
+     - moderate
+     - The n switch of each fast branch is 13 um, 6.5 times its 2.0 um driver, so that rising and falling transits speed up alike. The fast-line drivers are as before, because wider ones on fast_line switched the n switches well ahead of the p switches and brought the step back. The changes tried and their figures are in the failure notes (Switch step).
+     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep at tt (``signoff sim signoff/kaoringstamp.toml sweep --corner tt``): 0.40 ps rms and 0.74 ps peak, against 0.94 and 1.72 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors.
    * - T3
      - At ss_n40C_1v60 the half-cycle hand-over (flag_ref_meta on the falling ring edge into flag_ring on the rising edge) missed setup by 0.10 ns at half the fast period, and no stronger kit flip-flop has a shorter setup.
      - serious

@@ -103,6 +103,18 @@ Error at ss_cold follows the switch phase
 -----------------------------------------
 At ss_cold the decoded error drifted across the 16 Start phases by about 11 ps (4.4 ps rms), where tt and ff_hot showed 1.9 and 0.9 ps rms. The ring's step in phase at each switch from fast to slow depends on where the switch lands within a pair of stage transits: each fast, slow and fast round trip adds 43.8 to 53.1 ps to the ring edges, on one smooth curve of the switch phase, and calibration, which holds the ring in one mode, sees none of it. The 625 ps between Start phases is almost exactly four periods of that 158 ps ripple, so it reaches the sweep as a slow drift. Stages without their series enables made it worse, and a stiff supply, a wider driver on the p-switch line, and wider drivers that switch both lines within 19 ps of each other left it as it was. Only ideal complementary sources on the two fast lines, as ramps of 40 to 200 ps, about halved it, even with the lines 20 ps apart. It is not removed (design review, D7).
 
+Switch step: rising and falling transits sped up unequally
+----------------------------------------------------------
+The transit block run (``make transit``, extracted ring of commit dcfdc95) measured a stage's rising transit, pulled up by the p branches, 2.193 times faster held fast than held slow at tt, and its falling transit 2.485 times, 13.3% apart. The split was 9.4% at ss_cold, 10.1% at ff_hot, 12.2% at sf and 13.3% at fs. The ring then crosses its rising and falling transits at different rates in the two modes, so the phase step at a switch to slow depends on which kind of transit the switch lands in, with a period of two stage delays (design review, D7 and D11). The switch-step run (``make switch-step``, same ring) moved the settled slow edges by 19.2 ps peak to peak at ss_cold as the switch moved across 1.4 periods of that ripple.
+
+Three changes were tried, the first two on the schematic with 13.5 fF on each ring node and 35 fF on each fast line (split 12.0% at ss_cold there, and 24.1 ps of ripple with the switch moved across two ripple periods), by hand with ngspice 45 on copies of the two block-run decks:
+
+1. The fast branches' widths. A stronger p branch (wdp 7.0, wsp 17.5 um) left the split at ss_cold at 11.6%, a narrower p switch (wsp 10 um) at 12.2% and a narrower n branch (wdn 2.2, wsn 5.5 um) at 10.4%. Only a wider n switch moved it far: 7.9% at 10.4 um, 5.2% at 13 um (with wsp 12 um) and 2.0% at 16 um. At wsn 16 um the five corners read 3.7% (tt), 2.0% (ss_cold), -0.8% (ff_hot), 3.9% (sf) and 3.5% (fs), and the ripple at ss_cold fell to 5.7 ps. With the junctions of the nodes between each switch and its driver left out, the split at tt fell from 13.7 to 10.8%, so the charge that this node, floating in the slow mode, hands to the output accounts for part of the split.
+2. The halves coupled harder, or the main branches stacked. Coupling inverters as wide as the main inverter brought tt to 2.9% and ss_cold to 2.2% but put ff_hot at -4.7% and the ratio at 2.64 at tt. Main branches built as the same two-device stack as the fast ones, with equal finger widths (p fingers 1.9 um, n 0.8 um), the n switch three times its driver and coupling inverters of 1.45 and 0.63 um gave 0.8% (tt), -3.1% (ss_cold), -0.8% (ff_hot), 0.2% (sf) and 0.8% (fs). That ring needs four more devices a stage, and its fast transits were 27% slower at ss_cold, which the first-edge row would not hold without wider devices all round. Not taken.
+3. Drawn and extracted. The n switch at 13 um (ten fingers) with both fast_line drivers twice as wide gave 8.6% (tt), 4.8% (ss_cold) and 6.6% (ff_hot), and 25.0 ps of ripple at ss_cold. Narrowing the n driver to 2.0 um as well gave 3.1%, 0.65% and -0.1% at tt, ss_cold and ff_hot, but the ripple stayed at 21.6 ps. The same ring with the fast-line drivers as before gave 5.2 ps: the wider drivers switched the n switches well ahead of the p switches, and the step followed that skew more than the transits.
+
+The ring now has the n driver at 2.0 um and the n switch at 13 um, with the fast-line drivers as before. On its extracted layout ``make transit`` gives 3.1% at tt, 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, so tt and fs stay above the 2% aimed at, and ``make switch-step`` gives 4.9 ps of ripple at ss_cold against 19.2 ps before. The ratio fell to 2.21 at tt, 2.14 at ss_cold and 2.33 at ff_hot (2.33, 2.25 and 2.46 before), the stage pitch grew from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, and the first edge at ss_cold reads 181.4 ps (ring bench, mismatch samples 178.1 to 184.0 ps). Of the changes tried, the stacked main branches are the one left that could bring tt and fs within 2%.
+
 Model lost its phase steps at the next edge
 -------------------------------------------
 The first model put each ring edge exactly at its target phase when it fired. A switch to slow adds about 0.21 periods to the ring's phase at tt (the fast line settles over some 600 ps, so the ring runs fast for that long after the logic's edge), which often carries the phase past the next edge. That edge fired at once and set the phase back to its target, so the step was lost, and 16 model conversions decoded up to 335 ps apart where the transistors agree within 10 ps. The edge now keeps the phase that the ring has reached, and a unit test runs 16 model conversions with steps of that size and requires one decoded offset within two decoding steps.

@@ -4,19 +4,19 @@
 # library's process, supply and temperature (make timing-corners, which runs
 # signoff sim benches/timing_corners.toml ring_clock --corner CORNER --samples 0):
 #   slow, sky130_fd_sc_hd__ss_n40C_1v60 (corner lib_slow, ss, 1.60 V, -40 C):
-#     f_H 405.14 MHz, f_L 181.09 MHz; ring_clk duty 0.480 fast and 0.489 slow, high and low
-#     times at most 97.6 ps apart fast and 122.1 ps slow, periods within 0.05 ps
+#     f_H 388.99 MHz, f_L 182.14 MHz; ring_clk duty 0.483 fast and 0.489 slow, high and low
+#     times at most 88.3 ps apart fast and 125.6 ps slow, periods within 0.07 ps
 #   fast, sky130_fd_sc_hd__ff_n40C_1v95 (corner lib_fast, ff, 1.95 V, -40 C):
-#     f_H 833.92 MHz, f_L 348.14 MHz; ring_clk duty 0.495 fast and 0.497 slow, high and low
-#     times at most 11.8 ps apart fast and 14.6 ps slow, periods within 1.5 ps
+#     f_H 801.33 MHz, f_L 353.01 MHz; ring_clk duty 0.497 fast and 0.497 slow, high and low
+#     times at most 7.2 ps apart fast and 17.1 ps slow, periods within 0.09 ps
 # The period is 1 / (1.1 f_H) and the slow period 1 / (1.1 f_L). The uncertainty is half the
 # largest high-low difference plus the period spread, in the worse mode, rounded up to 5 ps: an
 # edge sits that far from where the 50% waveform puts it.
 # TIMING_CORNER picks one. The flow repairs both corners in one session under one clock set,
 # and takes the slow corner's figures by default, because the slow library binds: under the fast
 # period the slow corner's ring paths miss by over a nanosecond and repair gives up on them.
-set ring_periods {slow 2.243 fast 1.090}
-set ring_slow_periods {slow 5.020 fast 2.611}
+set ring_periods {slow 2.337 fast 1.134}
+set ring_slow_periods {slow 4.991 fast 2.575}
 set ring_uncertainties {slow 0.065 fast 0.010}
 set timing_corner slow
 if {[info exists ::env(TIMING_CORNER)] && $::env(TIMING_CORNER) ne ""} {

@@ -24,32 +24,32 @@
 `define KAORINGSTAMP_PARAMETERS_SVH
 
 `define KAORINGSTAMP_PARAMETERS \
-    parameter real F_HIGH = 0.621989, \
-    parameter real F_LOW = 0.266538, \
-    parameter real DUTY_HIGH = 0.488749, \
-    parameter real DUTY_LOW = 0.494959, \
-    parameter real PHASE_START = -0.165497, \
-    parameter real STEP_SLOW_0 = 0.143957, \
-    parameter real STEP_SLOW_C1 = 0.000602379, \
-    parameter real STEP_SLOW_S1 = 0.000438527, \
-    parameter real STEP_SLOW_C2 = 6.75678e-05, \
-    parameter real STEP_SLOW_S2 = 1.83021e-05, \
-    parameter real STEP_FAST_0 = -0.150761, \
-    parameter real STEP_FAST_C1 = -2.99556e-07, \
-    parameter real STEP_FAST_S1 = -1.36788e-05, \
-    parameter real STEP_FAST_C2 = -3.24872e-05, \
-    parameter real STEP_FAST_S2 = -5.66231e-06, \
+    parameter real F_HIGH = 0.597218, \
+    parameter real F_LOW = 0.270448, \
+    parameter real DUTY_HIGH = 0.490739, \
+    parameter real DUTY_LOW = 0.494251, \
+    parameter real PHASE_START = -0.160738, \
+    parameter real STEP_SLOW_0 = 0.148564, \
+    parameter real STEP_SLOW_C1 = -2.56779e-05, \
+    parameter real STEP_SLOW_S1 = -0.000178122, \
+    parameter real STEP_SLOW_C2 = -5.3185e-05, \
+    parameter real STEP_SLOW_S2 = 4.36265e-05, \
+    parameter real STEP_FAST_0 = -0.148999, \
+    parameter real STEP_FAST_C1 = -4.89062e-05, \
+    parameter real STEP_FAST_S1 = -8.82514e-05, \
+    parameter real STEP_FAST_C2 = -4.43574e-05, \
+    parameter real STEP_FAST_S2 = -2.66668e-05, \
     parameter real NOISE_HIGH = 0.0, \
     parameter real NOISE_LOW = 0.0, \
-    parameter real REF_DELAY_RISE = 0.148972, \
-    parameter real REF_DELAY_FALL = 0.148332, \
+    parameter real REF_DELAY_RISE = 0.148984, \
+    parameter real REF_DELAY_FALL = 0.148338, \
     parameter real INPUT_DELAY = 0.01, \
-    parameter real SLOW_DELAY_FLAG_RISE = 0.881906, \
-    parameter real SLOW_DELAY_FLAG_FALL = 0.784228, \
-    parameter real FAST_DELAY_FLAG_RISE = 0.927436, \
-    parameter real FAST_DELAY_FLAG_FALL = 0.858384, \
-    parameter real ARM_DELAY = 0.372052, \
-    parameter real RUN_DELAY = 0.318418
+    parameter real SLOW_DELAY_FLAG_RISE = 0.881918, \
+    parameter real SLOW_DELAY_FLAG_FALL = 0.784266, \
+    parameter real FAST_DELAY_FLAG_RISE = 0.927531, \
+    parameter real FAST_DELAY_FLAG_FALL = 0.858312, \
+    parameter real ARM_DELAY = 0.372213, \
+    parameter real RUN_DELAY = 0.318411
 
 `define KAORINGSTAMP_OVERRIDES \
     .F_HIGH(F_HIGH), \

@@ -4,10 +4,10 @@
 * Half A carries the pull-up enable and a pull-down hold, half B the mirror
 * image, so the starting stage can be frozen with A low and B high. The other
 * stages tie release high and releaseb low. The sizes hold against the drawn
-* ring's wiring, 13 to 14 fF on every ring node, about as much as the devices.
+* ring's wiring, 14.6 to 15.2 fF on every ring node, about as much as the devices.
 .subckt sro_stage ina inb outa outb fast fastb release releaseb vdd vss
 + wmn=1.25 wmp=2.9
-+ wdn=2.6 wdp=6.0 wsn=6.5 wsp=15
++ wdn=2.0 wdp=6.0 wsn=13 wsp=15
 + wen=10.4 wep=24
 
 * half A supply enable
@@ -19,9 +19,9 @@ xmna outa ina vss vss sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 as={0.29*wmn} ad={0
 
 * half A fast branch
 xspa spa fastb vpa vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 as={0.29*wsp} ad={0.29*wsp} ps={2*(wsp+0.29)} pd={2*(wsp+0.29)} nf=1 $ switch, 2.5x its driver so the stack acts near one device
-xdpa outa ina spa vdd sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 as={0.29*wdp} ad={0.29*wdp} ps={2*(wdp+0.29)} pd={2*(wdp+0.29)} nf=1 $ with xdna sets f_H/f_L, 2.33 at tt
-xsna sna fast vss vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 as={0.29*wsn} ad={0.29*wsn} ps={2*(wsn+0.29)} pd={2*(wsn+0.29)} nf=1 $ switch, 2.5x its driver
-xdna outa ina sna vss sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 as={0.29*wdn} ad={0.29*wdn} ps={2*(wdn+0.29)} pd={2*(wdn+0.29)} nf=1 $ with xdpa sets f_H/f_L, 2.33 at tt
+xdpa outa ina spa vdd sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 as={0.29*wdp} ad={0.29*wdp} ps={2*(wdp+0.29)} pd={2*(wdp+0.29)} nf=1 $ with xdna sets f_H/f_L, 2.21 at tt
+xsna sna fast vss vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 as={0.29*wsn} ad={0.29*wsn} ps={2*(wsn+0.29)} pd={2*(wsn+0.29)} nf=1 $ 6.5x its driver: a rising and a falling transit speed up alike, within 3.2% at tt
+xdna outa ina sna vss sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 as={0.29*wdn} ad={0.29*wdn} ps={2*(wdn+0.29)} pd={2*(wdn+0.29)} nf=1 $ narrower than xdpa/2.3, so that a falling transit speeds up no more than a rising one
 
 * half A hold and coupling
 xhna outa releaseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum, only holds a node
