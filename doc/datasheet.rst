@@ -3,7 +3,7 @@ kaoringstamp datasheet
 
 kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge, which the channel's discriminator gives, to the rising edge of the 100 MHz reference clock that follows it by 0.5 to 1.5 periods, to a few picoseconds. Two such channels and the chip's 16-bit main counter form a Nutt converter: you subtract the two channels' decoded times and add the main counter's count of reference periods between them, and the offset that both channels share cancels.
 
-The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is about 2.33 at tt (sweep calibration). It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is about 2.21 at tt (sweep calibration). It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
 
 Every figure below names the run that made it and says whether it comes from the model, from the schematic or from the extracted layout. The ring (sro_ring) is simulated from its extracted layout in every transistor bench. The receiver, buffers and divider driver are simulated from their schematics, with estimated wiring. The logic runs either as its synthesized kit cells in transistors (macro bench) or in its digital view with the kit's Liberty delays (sweep bench).
 
@@ -127,7 +127,7 @@ The table below holds signoff's figures of one CI run (``.ci/run`` on a clean cl
 
 .. results_table begin: performance
 
-Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts/results_table.py`` writes this table from a full CI run.
+Written by ``scripts/results_table.py`` from signoff's values and verdicts of CI on a clean clone of commit 758ea69. A dash marks a corner at which the row is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -142,20 +142,20 @@ Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts
      - Bench, view
    * - Error over 16 Start phases, rms
      - 12 ps (stretch 6 ps)
-     - 1.93 ps
-     - 4.43 ps
-     - 0.85 ps
+     - 0.40 ps
+     - 1.04 ps
+     - 0.28 ps
      - met
      - sweep, extracted ring, digital logic
    * - Error over 16 Start phases, peak
      - 30 ps
-     - 5.62 ps
-     - 7.44 ps
-     - 1.65 ps
+     - 0.74 ps
+     - 2.51 ps
+     - 0.55 ps
      - met
      - sweep, extracted ring, digital logic
    * - Conversions giving ten cycles and done
-     - 16
+     - at least 16
      - 16
      - 16
      - 16
@@ -163,79 +163,79 @@ Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts
      - sweep, extracted ring, digital logic
    * - Ten-cycle conversion, Start to done
      - 400 ns at ss_cold
-     - 215.3 ns
+     - –
      - 215.7 ns
-     - 215.1 ns
+     - –
      - met
      - sweep, extracted ring, digital logic
    * - Ratio f_H / f_L
      - 2.05 to 2.6
-     - 2.333
-     - 2.246
-     - 2.463
+     - 2.208
+     - 2.141
+     - 2.334
      - met
      - ring, extracted
    * - Ratio, 30 fixed-seed mismatch samples
      - 2.05 to 2.6
-     - 2.323 to 2.343
-     -
-     -
+     - 2.198 to 2.229
+     - –
+     - –
      - met
      - ring, extracted
    * - Ratio, the ring alone (ring_core)
      - 2.05 to 2.6
-     - 2.333
-     - 2.246
-     - 2.463
+     - 2.208
+     - 2.141
+     - 2.334
      - met
      - ring_core, extracted
    * - First ring edge after Start
      - 200 ps
-     - 102.6 ps
-     - 180.0 ps
-     - 64.9 ps
+     - 103.5 ps
+     - 181.4 ps
+     - 65.5 ps
      - met
      - ring, extracted
    * - Interval of two conversions, error (main function)
      - +-30 ps at tt
-     - -2.60 ps
-     -
-     -
+     - -0.97 ps
+     - –
+     - –
      - met
      - macro, extracted ring, transistor logic
    * - Supply current, conversions at 1 MHz
      - 1.2 mA at tt
-     - 0.361 mA
-     -
-     -
+     - 0.382 mA
+     - –
+     - –
      - met
      - macro, extracted ring, transistor logic
-   * - Accumulated ring jitter, estimate from .noise (stretch)
-     - 5 ps
-     - 2.91 ps
-     - 3.24 ps
-     - 3.91 ps
+   * - Accumulated ring jitter, estimate from .noise
+     - 5 ps, stretch
+     - 2.93 ps
+     - 3.26 ps
+     - 3.92 ps
      - stretch met
      - jitter, schematic stage with extracted wiring
    * - Model against transistors, largest of 16 phases
      - 3 ps at tt
-     - 4.88 ps (phase 5; the other 15 within 2.03 ps)
-     - 2.03 ps
-     - 2.49 ps
-     - not met
+     - 1.96 ps
+     - –
+     - –
+     - met
      - sweep, model against extracted ring and digital logic
    * - Interval after a first Start held over re-arm, error
      - +-30 ps at tt
-     - -2.60 ps
-     -
-     -
+     - -0.97 ps
+     - –
+     - –
      - met
      - macro, extracted ring, transistor logic
    * - Ring edges from re-arm to the second Start, first Start held over re-arm
      - 0 at tt
      - 0
-     -
-     -
+     - –
+     - –
      - met
      - macro, extracted ring, transistor logic
    * - Ring edges after re-arm, second Start rising during the conversion and falling after re-arm
@@ -247,43 +247,43 @@ Hand-written from the CI run on a clean clone of commit bea338c, until ``scripts
      - sweep, extracted ring, digital logic
    * - Logic bench, failed checks / checks made
      - 0 / at least 1,000
-     - 0 / 101,754
-     -
-     -
+     - 0 / 101,728
+     - –
+     - –
      - met
      - logic, model around the RTL in Icarus
    * - Unknown output bits after reset
      - 0
      - 0
-     -
-     -
+     - –
+     - –
      - met
      - logic, RTL in Icarus
    * - Routing violations of the logic
      - 0
      - 0
-     -
-     -
+     - –
+     - –
      - met
      - flow, stock OpenROAD flow on sky130hd
-   * - Setup / hold slack, slow corner, 5% derate
-     - at least 0
-     - 0.033 / 0.495 ns
-     -
-     -
+   * - Setup / hold slack, slow Liberty corner, 5% derate
+     - at least 0 ns
+     - 0.064 / 0.081 ns
+     - –
+     - –
      - met
-     - flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns
-   * - Setup / hold slack, fast corner, 5% derate
-     - at least 0
-     - 0.250 / 0.160 ns
-     -
-     -
+     - flow, routed logic, the corner's own ring period
+   * - Setup / hold slack, fast Liberty corner, 5% derate
+     - at least 0 ns
+     - 0.501 / 0.104 ns
+     - –
+     - –
      - met
-     - flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns
+     - flow, routed logic, the corner's own ring period
 
 .. results_table end: performance
 
-In CI of commit 81d58c3 the sweep's calibration at tt gave f_H 622.0 MHz and f_L 266.5 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep and before the free-running ring counter. They have not been run again since.
+In CI of commit 758ea69 the sweep's calibration at tt gave f_H 597.2 MHz and f_L 270.4 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep, before the free-running ring counter and before the ring's n switches were widened. They have not been run again since.
 
 .. list-table::
    :header-rows: 1
@@ -315,14 +315,14 @@ In CI of commit 81d58c3 the sweep's calibration at tt gave f_H 622.0 MHz and f_L
      - 0.515 mA
      - ``make logic-corners``, extracted ring, commit 24adea3
 
-Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps at tt, 1.33 ps at ss_cold and 1.00 ps at ff_hot where both Starts share a phase, so that INL cancels, in the ``make nutt`` record of commit 24adea3), and the transistors' deterministic error over the Start phase, 0.94, 2.99 and 0.42 ps rms a conversion at tt, ss_cold and ff_hot in the sweep of CI of commit 81d58c3. Taken as a root sum of squares for two conversions, the single-shot precision is about 1.6 ps at tt, 4.4 ps at ss_cold and 1.2 ps at ff_hot. The jitter bench's figure in the table above counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
+Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps at tt, 1.33 ps at ss_cold and 1.00 ps at ff_hot where both Starts share a phase, so that INL cancels, in the ``make nutt`` record of commit 24adea3), and the transistors' deterministic error over the Start phase, 0.40, 1.04 and 0.28 ps rms a conversion at tt, ss_cold and ff_hot in the sweep of CI of commit 758ea69. Taken as a root sum of squares for two conversions, the single-shot precision is about 1.1 ps at tt, 2.0 ps at ss_cold and 1.1 ps at ff_hot, with the noise part from the ring before its n switches were widened. The jitter bench's figure in the table above counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
 
-The deterministic error at ss_cold follows the Start phase as a slow drift: the ring's phase step at each switch to slow depends on where the switch lands within a pair of stage transits, which calibration cannot see (the model carries it, and its INL tracks the sweep there).
+The ring's phase step at each switch to slow depends a little on where the switch lands within a pair of stage transits, which calibration cannot see, and the model carries it. On the ring before its n switches were widened, rising and falling transits sped up unequally and the step moved the settled slow edges by 19.2 ps at ss_cold, which reached the sweep as a slow drift across the Start phases; now they move by 4.9 ps (``make switch-step``, design review D7 and D11).
 
 Offset against supply and temperature
 -------------------------------------
 
-The decoded offset follows the supply and the temperature, because the receiver, the switching path and the ring's start all slow down with them. One conversion at phase 0 was run at 1.75, 1.80 and 1.85 V at 27 C, and at -30, 27 and 85 C at 1.80 V, typical process (``make sensitivity``, extracted ring, logic in its digital view):
+The decoded offset follows the supply and the temperature, because the receiver, the switching path and the ring's start all slow down with them. One conversion at phase 0 was run at 1.75, 1.80 and 1.85 V at 27 C, and at -30, 27 and 85 C at 1.80 V, typical process (``make sensitivity``, extracted ring, logic in its digital view, on the circuit of commit 24adea3, before the ring's n switches were widened, and not run again since):
 
 .. list-table::
    :header-rows: 1
@@ -351,8 +351,8 @@ Area
      - Area
      - Source
    * - sro_ring
-     - 3,470 um2
-     - Drawn layout, 180.3 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``)
+     - 4,174 um2
+     - Drawn layout, 216.8 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``)
    * - conv_ctrl
      - 4,624 um2
      - Stock OpenROAD flow on sky130hd (``flow`` bench): a 68.0 x 68.0 um die at 60% starting utilization, holding 3,089 um2 of cells
@@ -360,10 +360,10 @@ Area
      - about 400 um2
      - Estimate from their schematics (about 110 um of transistor width), not drawn
    * - Macro
-     - about 9,800 um2
+     - about 10,600 um2
      - Estimate: the ring as drawn, the logic's routed die, the other blocks, and 15% for wiring between them
 
-The ring is over its budget of 2,500 um2, because its stages were widened for the 12 to 14 fF of wiring that the drawn row gives each node. The macro estimate stays within the 10,000 um2 budget, but only the ring is drawn.
+The ring is over its budget of 2,500 um2, because its stages were widened for the 15 fF of wiring that the drawn row gives each node, and each fast branch's n switch was then widened from 6.5 to 13 um so that the ring's rising and falling transits speed up alike (design review, D11). The wider switches lengthened the stage pitch from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, and they put the macro's estimate about 6% over the 10,000 um2 budget. Only the ring is drawn.
 
 Plots
 -----
@@ -371,7 +371,7 @@ Plots
 .. image:: sweep_error.png
    :alt: error against Start phase at three corners
 
-Error against Start phase at tt, ss_cold and ff_hot, mean removed (``sweep`` in CI of commit 81d58c3, extracted ring, logic in its digital view with the timing path to ``fast`` as transistors). ``make plots`` draws it from the sweep's logs.
+Error against Start phase at tt, ss_cold and ff_hot, mean removed (``sweep`` in CI of commit 758ea69, extracted ring, logic in its digital view with the timing path to ``fast`` as transistors). ``make plots`` draws it from the sweep's logs.
 
 .. image:: inl.png
    :alt: INL over 1000 Start phases
@@ -391,4 +391,4 @@ Error of beta2 and beta1 against the calibration gate time at tt (``make calibra
 .. image:: sro_ring_layout.png
    :alt: layout of the ring
 
-The drawn ring, 180.3 x 19.3 um (``make layout-png``).
+The drawn ring, 216.8 x 19.3 um (``make layout-png``).

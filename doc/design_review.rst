@@ -26,7 +26,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - Ended on the reference residue, the decoding step is beta1^10 T_ref, 2.4 ps at a ratio of 2.3. A model and transistors 0.5 ps apart then decode one step apart at some phase, and the model row of 3 ps fails.
      - serious
      - The decoding ends on the tenth ring residue, taken at the middle of its interval, so the step is beta1^10 T_L, 0.6 ps at a ratio of 2.35.
-     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes every one of the 16 phases within 1.83 ps of the transistors at tt, against the 3 ps of the specification, and within 3.66 and 1.37 ps at ss_cold and ff_hot, where the row is printed and not judged (CI of 81d58c3, with the timing path as transistors, D9). Before D9 phase 5 stood 4.88 ps away at tt (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
+     - Decoding unit tests (``tests/test_decode.py``) with known residues, a half-step bound and phase sweeps. The model row of the ``sweep`` bench: the real-number model, with its parameters from four ring block runs in the same bench, decodes every one of the 16 phases within 1.96 ps of the transistors at tt, against the 3 ps of the specification, and within 2.62 and 3.00 ps at ss_cold and ff_hot, where the row is printed and not judged (CI of 758ea69, with the timing path as transistors, D9, and the ring of D11). In CI of 81d58c3, before D11, the figures were 1.83, 3.66 and 1.37 ps. Before D9 phase 5 stood 4.88 ps away at tt (see Records). The model carries the ring's phase step at each switch against the phase at which the switch lands, fitted to a mean and two harmonics over a pair of stage transits.
    * - R4
      - The macro's conversion pair, about 2,000 transistors over 1.28 us, costs 27 to 30 CPU minutes.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - One ring clock period for all timing corners, from the fastest f_H (near 1.1 GHz at ff_hot) less 10%, is 0.82 ns. At the slow library corner the falling-to-rising hand-over on the ring side then has 0.41 ns, about half of what a kit flip-flop needs there, although the ring runs near 330 MHz at ss_cold. No logic could meet that setup row.
      - serious
      - The SDC gives each timing corner its own ring clock period: the fastest f_H simulated at that library's process, supply and temperature, less 10%, with the 5% derate.
-     - ``flow`` bench: the kit's stock OpenROAD flow on conv_ctrl, each corner timed on its own with its Liberty and the routed parasitics, 5% derate. The slow corner is now the kit's slowest library, ss_n40C_1v60 (D10). The ring runs at 405.14 MHz at its process, supply and temperature (ss, 1.60 V, -40 C) and 833.92 MHz at the fast one's (ff, 1.95 V, -40 C), ``make timing-corners`` on the extracted ring, so the SDC gives ring_clk 2.243 and 1.090 ns. Slack figures under D10.
+     - ``flow`` bench: the kit's stock OpenROAD flow on conv_ctrl, each corner timed on its own with its Liberty and the routed parasitics, 5% derate. The slow corner is now the kit's slowest library, ss_n40C_1v60 (D10). The ring runs at 388.99 MHz at its process, supply and temperature (ss, 1.60 V, -40 C) and 801.33 MHz at the fast one's (ff, 1.95 V, -40 C), ``make timing-corners`` on the extracted ring with its widened n switches, so the SDC gives ring_clk 2.337 and 1.134 ns. Slack figures under D10.
    * - D1
      - The first edge was 173 ps at ss_cold with 1 fF of wire on each ring node, and 189 ps with drawn-wire estimates (3.5 fF a node, 5 fF on release and releaseb, 35 fF on each fast line, 3 fF on start_fast), which left 11 ps for what extraction adds. The ring bench also left out the top level's wire loads on start_fast and run.
      - serious
@@ -126,12 +126,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - The flow timed its slow corner with ss_100C_1v60, although ss_n40C_1v60 is slower for the cells that conv_ctrl uses (dfrtn_1 clock to output 8%, xor2_1 16%) and is the library nearest ss_cold. Timed there with the landed SDC (ring_clk 2.143 ns) and the 5% derate, the routed design missed setup on the ring counter's restart (flag_ring_last through xnor2_4 and nand2_1 into edges[0]) by 0.19 ns, on the ring count's load by 0.11 ns and on the half-cycle hand-over into flag_ring by 0.10 ns. The SDC set no clock uncertainty and left every crossing between clk_ref and ring_clk unconstrained.
      - serious
      - The slow corner is ss_n40C_1v60, with the ring clock of the extracted ring at ss, 1.60 V, -40 C. The ring counter runs free from the release. Two snapshots follow it one edge behind, each while flag_ring is at one level, and each freezes at E_i, the edge that moves flag_ring, with the count before E_i. At R_(i+1) the reference side subtracts the snapshot before from the one just frozen, starting from -1 for cycle 0, so count_ring keeps its meaning. No ring path compares two flags or restarts the counter, and the snapshots have no reset, so that each bit is an enable flip-flop (edfxtp_1). The SDC sets an uncertainty on ring_clk from the measured duty, holds the half-cycle hand-over to half the slow period (T3), bounds the snapshots' read at 4 ns, the two synchronizer inputs at one ring period and ring_rst's release at 5 ns, each without clock latency, and removes the hold checks between the clocks. Synthesis maps adders through ABC instead of the kit's adder cells, and the flow repairs under the slow corner's clock.
-     - ``flow`` bench (``signoff sim signoff/kaoringstamp.toml flow``, routed design, 5% derate): setup and hold slack 0.040 and 0.089 ns at ss_n40C_1v60 (ring_clk 2.243 ns, uncertainty 65 ps), 0.470 and 0.106 ns at ff_n40C_1v95 (1.090 ns, 10 ps), no routing violation. The bench checks that the worst path of each exception runs between its registers under its max_delay (the snapshots' read has 0.147 ns of slack at the slow corner), and that all 22 endpoints between the clocks are under a max_delay with no hold check (``tests/test_flow.py``). ``make timing-corners`` on the extracted ring: f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, 833.92 and 348.14 MHz at ff, 1.95 V, -40 C; ring_clk's high and low times at most 122.1 and 14.6 ps apart, periods within 1.5 ps, so the uncertainty is half the difference plus the spread, 65 and 10 ps. ``logic`` bench: no failure in 101,754 checks with the new counter, its stalled-ring cases included. ``macro`` bench at tt with the logic as kit-cell transistors (``signoff sim signoff/kaoringstamp.toml macro --corner tt``, extracted ring): Nutt interval error -0.66 ps after a first Start held over re-arm, no ring edge from re-arm to the second Start, supply 0.386 mA, ring counts of 8 to 10 a cycle.
+     - ``flow`` bench (``signoff sim signoff/kaoringstamp.toml flow``, routed design, 5% derate): setup and hold slack 0.064 and 0.081 ns at ss_n40C_1v60 (ring_clk 2.337 ns, uncertainty 65 ps), 0.501 and 0.104 ns at ff_n40C_1v95 (1.134 ns, 10 ps), no routing violation (CI of 758ea69). The bench checks that the worst path of each exception runs between its registers under its max_delay (the snapshots' read has 0.064 ns of slack at the slow corner, the half-cycle hand-over 1.238 ns under its 2.496 ns), and that all 22 endpoints between the clocks are under a max_delay with no hold check (``tests/test_flow.py``). ``make timing-corners`` on the extracted ring with its widened n switches: f_H 388.99 and f_L 182.14 MHz at ss, 1.60 V, -40 C, 801.33 and 353.01 MHz at ff, 1.95 V, -40 C; ring_clk's high and low times at most 125.6 and 17.1 ps apart, periods within 0.09 ps, so the uncertainty is half the difference plus the spread, rounded up, 65 and 10 ps. ``logic`` bench: no failure in 101,728 checks with the new counter, its stalled-ring cases included. ``macro`` bench at tt with the logic as kit-cell transistors (CI of 758ea69, extracted ring with its widened n switches): Nutt interval error -0.97 ps after a first Start held over re-arm, no ring edge from re-arm to the second Start, supply 0.382 mA.
    * - D11
      - D7's mechanism: a stage's rising transit, pulled up by the p branches, sped up from slow to fast by less than its falling one. On the extracted ring (``make transit``, commit dcfdc95) the speed-ups were 2.193 and 2.485 at tt, 13.3% apart, and 9.4% apart at ss_cold, 10.1% at ff_hot, 12.2% at sf and 13.3% at fs. A switch landing in one kind of transit then steps the ring's phase differently from one landing in the other, with a period of two stage delays.
      - moderate
      - The n switch of each fast branch is 13 um, 6.5 times its 2.0 um driver, so that rising and falling transits speed up alike. The fast-line drivers are as before, because wider ones on fast_line switched the n switches well ahead of the p switches and brought the step back. The changes tried and their figures are in the failure notes (Switch step).
-     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep at tt (``signoff sim signoff/kaoringstamp.toml sweep --corner tt``): 0.40 ps rms and 0.74 ps peak, against 0.94 and 1.72 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors.
+     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep in CI of 758ea69: 0.40 ps rms and 0.74 ps peak at tt, 1.04 and 2.51 ps at ss_cold and 0.28 and 0.55 ps at ff_hot, against 0.94 and 1.72, 2.99 and 7.39, and 0.42 and 0.86 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors at tt. The first switch of each side spreads over 0.60 and 0.28 ps at tt.
    * - T3
      - At ss_n40C_1v60 the half-cycle hand-over (flag_ref_meta on the falling ring edge into flag_ring on the rising edge) missed setup by 0.10 ns at half the fast period, and no stronger kit flip-flop has a shorter setup.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before any design work, from the specification and the pla
 Records
 -------
 
-These runs cover R3, D3, D4, D7 and D8. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the switch-step runs of D7 and the traced conversions of R3, which were made by hand as described below. The ladder was run again with the timing path as transistors. The macro runs at ss_cold and ff_hot (D4), the switch-step runs (D7) and the offset's sensitivity (D8) were made on the circuit and benches of commit 24adea3 and have not been run again.
+These runs cover R3, D3, D4, D7, D8 and D11. They were made outside CI on the extracted ring, on an 8-core machine, with the make targets named, except the first switch-step runs of D7 and the traced conversions of R3, which were made by hand as described below. ``make transit`` and ``make switch-step`` (D11) were run on the ring with its widened n switches, and at their first run on the ring before it. The ladder was run again with the timing path as transistors, on the ring before its n switches were widened. The macro runs at ss_cold and ff_hot (D4), the first switch-step runs (D7) and the offset's sensitivity (D8) were made on the circuit and benches of commit 24adea3 and have not been run again.
 
 The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 0.92 ps rms and 1.73 ps peak at tt, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI of 81d58c3, both with the timing path as transistors. On the circuit and benches of commit 24adea3, with the bridges in the path, it gave 1.61 ps rms and 4.81 ps peak against 1.93 and 5.62 ps.
 
@@ -178,7 +178,7 @@ The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in t
      - -0.89
      - 0.97
 
-Error against Start phase at ss_cold (D7), in ps with the mean removed. First cut: the schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). Drawn ring: the extracted ring with the digital view (CI of bea338c). The third row is the same ring with the timing path to ``fast`` as transistors (D9). D7 is not removed, so the last two rows are the design as it stood and as it stands, not a fix. Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
+Error against Start phase at ss_cold (D7), in ps with the mean removed. First cut: the schematic ring with the short wake-up of D5 (``signoff sim`` of the sweep, logic in Icarus through d_cosim). Drawn ring: the extracted ring with the digital view (CI of bea338c). The third row is the same ring with the timing path to ``fast`` as transistors (D9), before D7's cause was removed, and the fourth the ring with its n switches widened so that rising and falling transits speed up alike (D11): the drift across the phases is gone, and 1.04 ps rms is left against 2.99 ps before. Phases 0 to 7 take their Start in the high half of a clk_ref period, and R_0 follows it by 9.8 down to 5.4 ns; phases 8 to 15 take it in the low half, and R_0 follows by 14.8 down to 10.4 ns.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,24 @@ Error against Start phase at ss_cold (D7), in ps with the mean removed. First cu
      - 0.01
      - -1.51
      - 2.99
+   * - Ring with its n switches widened (D11, CI of 758ea69)
+     - 1.42
+     - 2.51
+     - -0.38
+     - 0.67
+     - -1.17
+     - 0.02
+     - 0.80
+     - -1.73
+     - 0.48
+     - 0.09
+     - -0.60
+     - -1.34
+     - 0.06
+     - 0.31
+     - -0.23
+     - -0.97
+     - 1.04
 
 The model row (R3) was tried three ways on the same transistor conversions at tt, each with the model's parameters from the sweep's four ring block runs. With the phase step after a switch to slow fitted from every slow edge, the largest difference was 7.9 ps and the mean 2.5 ps, because the ring's phase still creeps by about 0.003 periods 1.7 ns after the switch and has settled by 5 ns, where a conversion chooses its E_i. Fitted from slow edges 3 ns or more after the switch, the largest difference was 4.9 ps at phase 5, with the mean within 0.4 ps. With the digital view's path from each clock to the fast cell measured through a probe of XSPICE bridges in the block runs (616.0 ps to the switch to slow and 619.2 ps to the switch back, where 613.6 ps had been assumed from the Liberty delays and 1 ps a gate), phase 5 stayed 4.3 to 4.9 ps away and every other phase came within 2.3 ps. The conversion of phase 5, and those of phases 6 and 7, were then run again by hand from the decks that ``signoff sim`` staged, with the ring clock, ``fast`` and ref_buf's output saved, and compared edge by edge with the model. These copies were run by hand with ngspice 45 and are not kept. The model and the transistors stay within 0.0005 ring periods through the first fast stretch of all three. At the first switch of phase 5 the transistor run's ``fast`` fell 837.3 ps after ref_buf's output crossed, where all other switches took 830.7 ps, and the model's phase then trails by 0.0023 periods, which ten cycles carry into the decoded difference. Switches back to fast in all three runs took 832 to 838 ps from the ring clock's crossing. XSPICE's bridges see a crossing only at a time point of the analog solution, and the sweep's largest step is 10 ps. With the timing path as transistors (D9) and the model taking one latency for each side and each direction of the flag, from block runs that switch the ring through the same cells, every phase agrees within 1.83 ps at tt, with a mean difference of +1.15 ps (CI of 81d58c3). The steps are now timed from the crossing of ``fast`` itself rather than from the bridge's ramp.
 

@@ -113,7 +113,7 @@ Three changes were tried, the first two on the schematic with 13.5 fF on each ri
 2. The halves coupled harder, or the main branches stacked. Coupling inverters as wide as the main inverter brought tt to 2.9% and ss_cold to 2.2% but put ff_hot at -4.7% and the ratio at 2.64 at tt. Main branches built as the same two-device stack as the fast ones, with equal finger widths (p fingers 1.9 um, n 0.8 um), the n switch three times its driver and coupling inverters of 1.45 and 0.63 um gave 0.8% (tt), -3.1% (ss_cold), -0.8% (ff_hot), 0.2% (sf) and 0.8% (fs). That ring needs four more devices a stage, and its fast transits were 27% slower at ss_cold, which the first-edge row would not hold without wider devices all round. Not taken.
 3. Drawn and extracted. The n switch at 13 um (ten fingers) with both fast_line drivers twice as wide gave 8.6% (tt), 4.8% (ss_cold) and 6.6% (ff_hot), and 25.0 ps of ripple at ss_cold. Narrowing the n driver to 2.0 um as well gave 3.1%, 0.65% and -0.1% at tt, ss_cold and ff_hot, but the ripple stayed at 21.6 ps. The same ring with the fast-line drivers as before gave 5.2 ps: the wider drivers switched the n switches well ahead of the p switches, and the step followed that skew more than the transits.
 
-The ring now has the n driver at 2.0 um and the n switch at 13 um, with the fast-line drivers as before. On its extracted layout ``make transit`` gives 3.1% at tt, 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, so tt and fs stay above the 2% aimed at, and ``make switch-step`` gives 4.9 ps of ripple at ss_cold against 19.2 ps before. The ratio fell to 2.21 at tt, 2.14 at ss_cold and 2.33 at ff_hot (2.33, 2.25 and 2.46 before), the stage pitch grew from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, and the first edge at ss_cold reads 181.4 ps (ring bench, mismatch samples 178.1 to 184.0 ps). Of the changes tried, the stacked main branches are the one left that could bring tt and fs within 2%.
+The ring now has the n driver at 2.0 um and the n switch at 13 um, with the fast-line drivers as before. On its extracted layout ``make transit`` gives 3.1% at tt, 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, so tt and fs stay above the 2% aimed at, and ``make switch-step`` gives 4.9 ps of ripple at ss_cold against 19.2 ps before. The ratio fell to 2.21 at tt, 2.14 at ss_cold and 2.33 at ff_hot (2.33, 2.25 and 2.46 before), the stage pitch grew from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, which puts the macro's area estimate at about 10,600 um2, over the 10,000 um2 budget, and the first edge at ss_cold reads 181.4 ps (ring bench, mismatch samples 178.1 to 184.0 ps). Of the changes tried, the stacked main branches are the one left that could bring tt and fs within 2%.
 
 Model lost its phase steps at the next edge
 -------------------------------------------
@@ -146,6 +146,10 @@ With the counter met, the snapshots' enable missed setup at ss_n40C_1v60 by 0.18
 Model at ss_cold after the flags carried their loads
 ----------------------------------------------------
 With the timing path as transistors but its flags loaded by one gate each, the model agreed with the transistors within 1.63 ps at ss_cold (``signoff sim`` of the sweep, before the free-running ring counter). The path now carries the gates that the rest of the plain synthesized netlist hangs on each flag: flag_ref drives ten more gates and flag_ring thirteen, about 26 um of gate each, from a dfrtp_1. At ss_cold the switch to slow then comes 1.27 to 1.48 ns after ref_buf's edge and the switch back 1.45 to 1.58 ns after ring_buf's, with slow edges on both flags, and in CI of commit 81d58c3 the model row at ss_cold reads 3.66 ps (at phases 7 and 14; mean -1.41 ps), over the 2 ps budget, while tt (1.83 ps) and ff_hot (1.37 ps) stay within it. The fit of the phase step at the switch to slow leaves 0.69 ps of fast running where it left 0.29 ps, so the switch's step depends more on where it lands when ``fast`` moves from slower edges, as in D7, but the cause was not pinned down by a run. The ring counter changed in the same step, so the two were not separated. The row is judged at tt only and is met there. A fix to try is a second flip-flop for flag_ref, loaded on the same edge from the same synchronous data, so that the path's flip-flop drives the XOR alone. flag_ring cannot be split that way, because it is the second stage of the ring side's synchronizer, and two flip-flops on an unresolved first stage could decide E_i differently; a buffer after it would take its fan-out instead, at the cost of the snapshots' setup margin at ss_n40C_1v60.
+
+Model away from the transistors at ss_cold and ff_hot
+-----------------------------------------------------
+With the ring's n switches widened (CI of commit 758ea69), the model agrees with the transistors within 1.96 ps at tt, where the row is judged, but within 2.62 ps at ss_cold (mean -0.37 ps) and 3.00 ps at ff_hot, both over the 2 ps budget of the design. At ff_hot the model sits above the transistors by 1.99 to 3.00 ps at every phase, a mean of +2.52 ps, so the difference is an offset common to the 16 conversions rather than a phase-dependent error. Before the change the same figures were 3.66 ps at ss_cold and 1.37 ps at ff_hot (CI of commit 81d58c3). The block runs at ff_hot fit the phase step within 0.09 ps at the switch to slow and 0.36 ps at the switch back, so the step fit is not where the offset comes from. The conversion and the edge that carry it were not traced in this revision, and the model was not changed.
 
 Jitter bench timed out waiting for a core
 ------------------------------------------

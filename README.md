@@ -4,7 +4,7 @@ kaoringstamp is the time interpolator of one channel of a time-of-flight PET rea
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to integrate, read and calibrate the macro, with its performance over corners, its sensitivity to supply and temperature, and its area.
 
-The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is about 2.33 at tt (sweep calibration). A switch in series with a parallel branch of each inverter sets the frequency.
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A switched-frequency ring oscillator amplifies the time residue, and the ring and reference counters quantize it in turn. The ring is pseudo-differential, starts from a frozen phase on the Start edge, and runs at f_H or f_L, whose ratio is about 2.21 at tt (sweep calibration). A switch in series with a parallel branch of each inverter sets the frequency.
 
 ```
              +----------+ start_fast, run  +-----------+ tap  +----------+ ring_clk
@@ -41,7 +41,7 @@ Each hand-over between the clock domains passes two flip-flops of the receiving 
 
 For calibration, TEST puts the macro in test mode. A Start edge then starts the ring, the level of the Start pin holds it fast (high) or slow (low), and the ring divided by 16 appears on `div_out`. The tester measures both divided frequencies and forms beta1 and beta2.
 
-The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 180.3 x 19.3 um, 3,470 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`).
+The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 216.8 x 19.3 um, 4,174 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`).
 
 The script takes every device width from `spice/sro_ring.spice`: the stage sizes from the defaults of `sro_stage`, the other widths as written. It stops with an error where a device, a default or a readable width is missing, so the drawing can never differ from the schematic. A width is split into equal fingers on the 5 nm grid, so choose widths that divide into few of them (18 um makes 6 p fingers, 18.5 um makes 10) to keep the stage pitch down. Each fast line is 1 um wide, and is widened away from the ring's centre, 0.1 um at a time, where its RC bound would otherwise exceed 2 ps.
 
@@ -66,59 +66,61 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit bea338c, on a machine with 8 cores, took 2,086 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 2,005 s and 14,089 CPU seconds, and `signoff run signoff/sro_ring.toml` 28 s.
+The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit 758ea69, alone on a machine with 8 cores, took 3,716 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 3,623 s and 23,712 CPU seconds with its tools (22,166 s of it ngspice in the command benches), and `signoff run signoff/sro_ring.toml` 36 s. On the same machine CI of commit 81d58c3 took 4,665 s. The landing record of commit 24adea3 gives 3,931 s for its CI, and that commit's CI was not run again alone on this machine.
 
 <!-- results_table begin: results -->
 
-Hand-written from the CI run on a clean clone of commit bea338c, until `scripts/results_table.py` writes this table from a full CI run. The model, logic and flow rows are new in that run, and its transistor figures are the same as in the run before it.
+Written by `scripts/results_table.py` from signoff's values and verdicts of CI on a clean clone of commit 758ea69. A dash marks a corner at which the row is not judged.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Status | Bench, view |
 |---|---|---|---|---|---|---|
-| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 1.93 ps | 4.43 ps | 0.85 ps | met | sweep, extracted ring, digital logic |
-| Error over 16 Start phases, peak | 30 ps | 5.62 ps | 7.44 ps | 1.65 ps | met | sweep, extracted ring, digital logic |
-| Conversions giving ten cycles and done | 16 | 16 | 16 | 16 | met | sweep, extracted ring, digital logic |
-| Ten-cycle conversion, Start to done | 400 ns at ss_cold | 215.3 ns | 215.7 ns | 215.1 ns | met | sweep, extracted ring, digital logic |
-| Ratio f_H / f_L | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | met | ring, extracted |
-| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.323 to 2.343 | | | met | ring, extracted |
-| Ratio, the ring alone (ring_core) | 2.05 to 2.6 | 2.333 | 2.246 | 2.463 | met | ring_core, extracted |
-| First ring edge after Start | 200 ps | 102.6 ps | 180.0 ps | 64.9 ps | met | ring, extracted |
-| Interval of two conversions, error (main function) | +-30 ps at tt | -2.60 ps | | | met | macro, extracted ring, transistor logic |
-| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.361 mA | | | met | macro, extracted ring, transistor logic |
-| Accumulated ring jitter, estimate from .noise (stretch) | 5 ps | 2.91 ps | 3.24 ps | 3.91 ps | stretch met | jitter, schematic stage with extracted wiring |
-| Model against transistors, largest of 16 phases | 3 ps at tt | 4.88 ps (phase 5; the other 15 within 2.03 ps) | 2.03 ps | 2.49 ps | not met | sweep, model against extracted ring and digital logic |
-| Interval after a first Start held over re-arm, error | +-30 ps at tt | -2.60 ps | | | met | macro, extracted ring, transistor logic |
-| Ring edges from re-arm to the second Start, first Start held over re-arm | 0 at tt | 0 | | | met | macro, extracted ring, transistor logic |
+| Error over 16 Start phases, rms | 12 ps (stretch 6 ps) | 0.40 ps | 1.04 ps | 0.28 ps | met | sweep, extracted ring, digital logic |
+| Error over 16 Start phases, peak | 30 ps | 0.74 ps | 2.51 ps | 0.55 ps | met | sweep, extracted ring, digital logic |
+| Conversions giving ten cycles and done | at least 16 | 16 | 16 | 16 | met | sweep, extracted ring, digital logic |
+| Ten-cycle conversion, Start to done | 400 ns at ss_cold | – | 215.7 ns | – | met | sweep, extracted ring, digital logic |
+| Ratio f_H / f_L | 2.05 to 2.6 | 2.208 | 2.141 | 2.334 | met | ring, extracted |
+| Ratio, 30 fixed-seed mismatch samples | 2.05 to 2.6 | 2.198 to 2.229 | – | – | met | ring, extracted |
+| Ratio, the ring alone (ring_core) | 2.05 to 2.6 | 2.208 | 2.141 | 2.334 | met | ring_core, extracted |
+| First ring edge after Start | 200 ps | 103.5 ps | 181.4 ps | 65.5 ps | met | ring, extracted |
+| Interval of two conversions, error (main function) | +-30 ps at tt | -0.97 ps | – | – | met | macro, extracted ring, transistor logic |
+| Supply current, conversions at 1 MHz | 1.2 mA at tt | 0.382 mA | – | – | met | macro, extracted ring, transistor logic |
+| Accumulated ring jitter, estimate from .noise | 5 ps, stretch | 2.93 ps | 3.26 ps | 3.92 ps | stretch met | jitter, schematic stage with extracted wiring |
+| Model against transistors, largest of 16 phases | 3 ps at tt | 1.96 ps | – | – | met | sweep, model against extracted ring and digital logic |
+| Interval after a first Start held over re-arm, error | +-30 ps at tt | -0.97 ps | – | – | met | macro, extracted ring, transistor logic |
+| Ring edges from re-arm to the second Start, first Start held over re-arm | 0 at tt | 0 | – | – | met | macro, extracted ring, transistor logic |
 | Ring edges after re-arm, second Start rising during the conversion and falling after re-arm | 0 | 0 | 0 | 0 | met | sweep, extracted ring, digital logic |
-| Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,754 | | | met | logic, model around the RTL in Icarus |
-| Unknown output bits after reset | 0 | 0 | | | met | logic, RTL in Icarus |
-| Routing violations of the logic | 0 | 0 | | | met | flow, stock OpenROAD flow on sky130hd |
-| Setup / hold slack, slow corner, 5% derate | at least 0 | 0.033 / 0.495 ns | | | met | flow, ss_100C_1v60 Liberty, ring_clk 2.143 ns |
-| Setup / hold slack, fast corner, 5% derate | at least 0 | 0.250 / 0.160 ns | | | met | flow, ff_n40C_1v95 Liberty, ring_clk 1.090 ns |
+| Logic bench, failed checks / checks made | 0 / at least 1,000 | 0 / 101,728 | – | – | met | logic, model around the RTL in Icarus |
+| Unknown output bits after reset | 0 | 0 | – | – | met | logic, RTL in Icarus |
+| Routing violations of the logic | 0 | 0 | – | – | met | flow, stock OpenROAD flow on sky130hd |
+| Setup / hold slack, slow Liberty corner, 5% derate | at least 0 ns | 0.064 / 0.081 ns | – | – | met | flow, routed logic, the corner's own ring period |
+| Setup / hold slack, fast Liberty corner, 5% derate | at least 0 ns | 0.501 / 0.104 ns | – | – | met | flow, routed logic, the corner's own ring period |
 
 <!-- results_table end: results -->
 
-The flow bench routes conv_ctrl on a die of 4,624 um2, with 3,089 um2 of cells at 76% of the core after the clock tree and timing repair, from a placement at 60% utilization (CI of 81d58c3).
+The flow bench routes conv_ctrl on a die of 4,624 um2, with 3,070 um2 of cells at 75% of the core after the clock tree and timing repair, from a placement at 60% utilization (CI of 758ea69).
 
-At ss_cold most of the error is a drift across the Start phases. The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It is not removed.
+The ring's phase step at each switch from f_H to f_L depends on where the switch lands within a pair of stage transits, which calibration cannot see (design review, D7). It came from rising and falling transits that sped up unequally from slow to fast (D11). Each fast branch's n switch is now 6.5 times its driver, and the two kinds of transit speed up within 3.8% of each other at tt, ss_cold, ff_hot, sf and fs (`make transit`), so the settled slow edges at ss_cold move by 4.9 ps as the switch moves, where they moved by 19.2 ps before (`make switch-step`).
 
-In CI of 81d58c3 the ring ran at f_H 622 MHz and f_L 267 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 101.5 and 103.9 ps. The drawn ring measures 3,470 um2, and Magic's extraction gives it 883 fF of wiring in all, 12 to 14 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.65 to 1.74), the starting stage released by run alone fails the first-edge row (no edge within 1 ns at ss_cold), and one stage's switch gates left off fast_line fail LVS.
+In CI of 758ea69 the ring ran at f_H 597 MHz and f_L 270 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 102.4 and 104.5 ps. The drawn ring measures 4,174 um2, and Magic's extraction gives it 1,015 fF of wiring in all, 14.3 to 15.2 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.60 to 1.67), the starting stage released by run alone fails the first-edge row (no edge within 1 ns at ss_cold), and one stage's switch gates left off fast_line fail LVS.
 
-The model row is met at tt, where every phase agrees with the transistors within 1.83 ps (CI of 81d58c3). The sweep prints the model's deviation and the conversion time at every corner, but the specification judges each at one corner only: at ss_cold the model is 3.66 ps from the transistors at its worst phase, over the 2 ps budget of the design (design failures, "Model at ss_cold after the flags carried their loads"), and 1.37 ps at ff_hot.
+The model row is met at tt, where every phase agrees with the transistors within 1.96 ps (CI of 758ea69). The sweep prints the model's deviation and the conversion time at every corner, but the specification judges each at one corner only: at ss_cold the model is 2.62 ps from the transistors at its worst phase (mean -0.37 ps), and at ff_hot 3.00 ps (mean +2.52 ps, an offset common to all 16 phases within 0.5 ps), both over the 2 ps budget of the design (design failures, "Model away from the transistors at ss_cold and ff_hot").
 
 The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm, and its Nutt interval (rearm_interval) and the ring edges from re-arm to the second Start (rearm_idle_edges) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm, after which no ring edge may follow re-arm at any corner (span_idle_edges).
 
-Records outside CI follow. The ladder and ring clock records were run on this revision. The others were run on the circuit and benches of commit 24adea3, before the timing path to `fast` ran as transistors in the digital view and before the free-running ring counter, and have not been run again since.
+Records outside CI follow. The transit, switch-step and ring clock records were run on this revision's ring. The ladder was run with the timing path as transistors, on the ring before its n switches were widened, and the others on the circuit and benches of commit 24adea3, before the timing path to `fast` ran as transistors in the digital view, before the free-running ring counter and before the ring's n switches were widened. None of those has been run again since.
 
 | Record | Figures | Run |
 |---|---|---|
 | Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
 | Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
-| Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 0.92 ps rms, 1.73 ps peak, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI | `make ladder`, extracted ring, digital logic with its timing path as transistors |
+| Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 0.92 ps rms, 1.73 ps peak, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI of 81d58c3, both on the ring before its n switches were widened | `make ladder`, extracted ring, digital logic with its timing path as transistors |
 | INL of the model over 1,000 Start phases, rms / peak | tt 0.82 / 1.96 ps, ss_cold 3.65 / 8.30 ps, ff_hot 0.20 / 0.54 ps | `make inl`, model, commit 24adea3 |
 | Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model, commit 24adea3 |
 | Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model, commit 24adea3 |
 | Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring, commit 24adea3 |
-| Ring clock at the flow's Liberty corners | f_H 405.14 and f_L 181.09 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 122.1 ps apart; 833.92 and 348.14 MHz at ff, 1.95 V, -40 C, 14.6 ps apart; f_H 424.15 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
+| Ring clock at the flow's Liberty corners | f_H 388.99 and f_L 182.14 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 125.6 ps apart; 801.33 and 353.01 MHz at ff, 1.95 V, -40 C, 17.1 ps apart; f_H 406.57 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
+| Stage transits held fast and held slow, speed-up of rising and falling transits | tt 2.174 / 2.242 (3.1% apart), ss_cold 2.136 / 2.145 (0.5%), ff_hot 2.334 / 2.333 (0.0%), sf 2.187 / 2.226 (1.8%), fs 2.165 / 2.248 (3.8%); before the n switches were widened 13.3, 9.4, 10.1, 12.2 and 13.3% | `make transit`, extracted ring |
+| Settled slow edges against where a switch to slow lands, peak to peak over 1.4 ripple periods | 4.9 ps at ss_cold, 19.2 ps before the n switches were widened | `make switch-step`, extracted ring |
 | Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring, commit 24adea3 |
 
 Open items stand in `signoff/pending`.
@@ -134,7 +136,7 @@ The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_s
 
 After a full sign-off, `make results RUN="CI on a clean clone of commit abc1234"` writes the results tables of this README and of the datasheet from `spec/values.csv` and `report.json` in `build/signoff/kaoringstamp/` and `build/signoff/sro_ring/`, naming the run as RUN gives it. The figures come from values.csv, and each line's status is the verdict of signoff's spec check in report.json. It changes only the lines between each table's marker comments, and it stops without writing anything if a row, a corner or a mismatch sample is missing, a value cannot be read, or the report gives a row no verdict or one it does not know. The wording of each line is in `scripts/results_table.toml`, and its limits come from the configurations.
 
-Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring clock at the flow's Liberty corners, for the SDC) and `make layout-png` and `make plots` (the pictures).
+Longer runs are make targets outside CI, and their results are recorded above: `make logic-corners` (the macro with the logic as transistors at ss_cold and ff_hot), `make ladder` (the sweep with the fast lines as RC ladders), `make crossed` (each block's shortest bench at the crossings of the specification's ranges, in `doc/crossed_corners.rst`), `make inl`, `make nutt` and `make calibration` (the model's records at the three corners, each with its picture), `make sensitivity` (one conversion at two supplies and two temperatures), `make timing-corners` (the ring clock at the flow's Liberty corners, for the SDC), `make transit` (a stage's rising and falling transits held fast and held slow, and their speed-ups, at tt, ss_cold, ff_hot, sf and fs), `make switch-step` (the ring's phase step against where a switch to slow lands, at ss_cold) and `make layout-png` and `make plots` (the pictures).
 
 ## Model, logic bench and flow
 
