@@ -154,3 +154,20 @@ With the ring's n switches widened (CI of commit 758ea69), the model agrees with
 Jitter bench timed out waiting for a core
 ------------------------------------------
 In the CI run of commit 81d58c3 the jitter bench gave no figure at tt and ss_cold: each of its two runs takes about a minute, but the noise run waited for one of the machine's cores behind the three sweeps' conversions, which now take about a fifth longer with the timing path as transistors, and the bench's 30 minutes ran out. The stretch row was reported as not measured. Its time-out is now 120 minutes, as the sweep's, and the runs themselves are unchanged.
+
+CI timed out beside another CI
+------------------------------
+A CI run of commit e648b84 was started together with a CI run of commit 24adea3, to compare their wall times, while sizing runs of the ring took further cores. With 8 cores shared three ways, the sweep at tt passed its 120-minute time-out and the macro its 90 minutes, and that run ended SIGNOFF FAIL with those rows unmeasured. Nothing in the design was wrong. The two CI runs were then made alone, one after the other (commit 758ea69 in 3,716 s, commit 24adea3 in 2,824 s), so their ratio is of runs that were not started together.
+
+Fault patches broken by the layout script
+-----------------------------------------
+When the layout script began to read its widths from the schematic, two planted faults no longer applied: the half-width fast branch patched the widths typed into the script, and the release by run alone patched lines that had moved. ``git apply --check`` found both before CI. The half-width fault now changes the schematic alone, which the script draws from, and the other patch was made again against the new script; both are caught in CI of commit 758ea69.
+
+Switch-step deck ran for seconds of simulated time
+--------------------------------------------------
+The first switch-step runs passed the run's end to ``tran`` as a number in nanoseconds without its unit, so each run was asked for 59 s of simulated time and never ended. The deck now keeps the end in seconds.
+
+Block-run decks keep a failed measure's old value
+-------------------------------------------------
+``benches/transit.sp`` and ``benches/switch_step.sp`` compute their figures in ngspice's control language, and a ``meas`` that finds no crossing keeps the value of the one before, so a missing edge would pass unnoticed into a speed-up or a step. Clearing each vector with ``let`` before its ``meas`` made every measure read zero at tt, because the measure then no longer replaces the vector, so that guard was not kept. The recorded figures were read against runs made another way: the transits of the ring before the change give 2.193 and 2.485 at tt, as the review's own run of stages 3 to 10 did (2.192 and 2.485), and the steps of each switch-step run lie on one smooth curve of the switch time. The switch-step figures were not rerun at a smaller time step; at the 10 ps largest step D7's points scattered by about 4 ps, which is of the size of the 4.9 ps now measured. A guard that fails the run on a missing edge is still to be written.
+

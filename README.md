@@ -66,7 +66,7 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit 758ea69, alone on a machine with 8 cores, took 3,716 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 3,623 s and 23,712 CPU seconds with its tools (22,166 s of it ngspice in the command benches), and `signoff run signoff/sro_ring.toml` 36 s. On the same machine, each run alone, CI of the landed commit 24adea3 took 2,824 s, so this revision's CI takes 1.32 times as long, with the timing path as transistors in every conversion and the wider ring.
+The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit 758ea69, alone on a machine with 8 cores, took 3,716 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 3,623 s and 23,712 CPU seconds with its tools (22,166 s of it ngspice in the command benches), and `signoff run signoff/sro_ring.toml` 36 s. On the same machine, each run alone and one after the other (runs started together timed out, see the failure notes), CI of the landed commit 24adea3 took 2,824 s, so this revision's CI takes 1.32 times as long, with the timing path as transistors in every conversion and the wider ring.
 
 <!-- results_table begin: results -->
 
