@@ -38,14 +38,21 @@ cwdum dummy_clk 0 10f
 * edges, 3 to 7 of a run held fast and 3 to 6 after the switch, when the phase has stopped creeping,
 * and the step is the slow phase less the fast phase at the switch, in time of the slow ring. An
 * instant change of frequency would give the same step wherever the switch lands. Scalars pass
-* from run to run as variables, because each run starts a plot of its own.
+* from run to run as variables, because each run starts a plot of its own. A measure that finds
+* no crossing keeps its vector, so each starts at -1 and a run with a missing edge stops with an
+* error.
 .control
 tran 10p 30n 0 10p
 let half = v(vsrc)[0] / 2
 let fast_sum = 0
 let k = 3
 while k < 8
+  let edge = -1
   meas tran edge when v(tap)=$&half rise=$&k > /dev/null
+  if edge lt 0
+    echo "switch_step: fast edge $&k of the held run is missing"
+    quit 1
+  end
   let fast_sum = fast_sum + edge
   let k = k + 1
 end
@@ -77,13 +84,24 @@ while $run < 8
   let fast_phase = (switch_s - $fast_offset) / $fast_period
 
   * slow edges 3 to 6 after the switch are rising edges 10 to 13 of the run
+  let first_slow = -1
+  let last_slow = -1
   meas tran first_slow when v(tap)=$half rise=3 from=$&switch_s > /dev/null
   meas tran last_slow when v(tap)=$half rise=6 from=$&switch_s > /dev/null
+  if (first_slow lt 0) or (last_slow lt 0)
+    echo "switch_step: a slow edge of run $run is missing"
+    quit 1
+  end
   let slow_period = (last_slow - first_slow) / 3
   let slow_sum = 0
   let k = 3
   while k < 7
+    let edge = -1
     meas tran edge when v(tap)=$half rise=$&k from=$&switch_s > /dev/null
+    if edge lt 0
+      echo "switch_step: slow edge $&k of run $run is missing"
+      quit 1
+    end
     let slow_sum = slow_sum + edge - (7 + k) * slow_period
     let k = k + 1
   end

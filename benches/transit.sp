@@ -95,6 +95,16 @@ foreach mode fast slow
       let before = stage - 1
       set out = "{$side}$&stage"
       set in = "{$side}$&before"
+      * A measure that finds no crossing keeps its vector, so each starts at -1 and a run with
+      * a missing edge stops with an error
+      let out_rise = -1
+      let in_fall = -1
+      let out_rise_2 = -1
+      let in_fall_2 = -1
+      let out_fall = -1
+      let in_rise = -1
+      let out_fall_2 = -1
+      let in_rise_2 = -1
       meas tran out_rise when v(xring.$out)=$&half rise=1 from=$&from > /dev/null
       meas tran in_fall when v(xring.$in)=$&half fall=LAST from=$&from to=$&out_rise > /dev/null
       meas tran out_rise_2 when v(xring.$out)=$&half rise=2 from=$&from > /dev/null
@@ -103,6 +113,11 @@ foreach mode fast slow
       meas tran in_rise when v(xring.$in)=$&half rise=LAST from=$&from to=$&out_fall > /dev/null
       meas tran out_fall_2 when v(xring.$out)=$&half fall=2 from=$&from > /dev/null
       meas tran in_rise_2 when v(xring.$in)=$&half rise=LAST from=$&out_fall to=$&out_fall_2 > /dev/null
+      let missing = (out_rise lt 0) + (in_fall lt 0) + (out_rise_2 lt 0) + (in_fall_2 lt 0) + (out_fall lt 0) + (in_rise lt 0) + (out_fall_2 lt 0) + (in_rise_2 lt 0)
+      if missing > 0
+        echo "transit: an edge of stage $&stage on half $side is missing in the $mode run"
+        quit 1
+      end
       let rise_sum = rise_sum + out_rise - in_fall + out_rise_2 - in_fall_2
       let fall_sum = fall_sum + out_fall - in_rise + out_fall_2 - in_rise_2
       let stage = stage + 1

@@ -107,16 +107,16 @@ The gate time sets how well beta2 is known. Counting whole divided periods, a ga
      - Next shorter gate, worst seed / at the bound
    * - tt
      - 150 us
-     - 0.43 / 9.6 ps
-     - 120 us, 4.9 / 12.0 ps
+     - 2.1 / 10.6 ps
+     - 120 us, 7.5 / 13.3 ps
    * - ss_cold
      - 220 us
-     - 3.2 / 11.3 ps
-     - 180 us, 3.1 / 13.8 ps
+     - 4.4 / 12.0 ps
+     - 180 us, 4.4 / 14.7 ps
    * - ff_hot
      - 120 us
-     - 1.6 / 8.8 ps
-     - 100 us, 5.6 / 10.6 ps
+     - 5.0 / 9.4 ps
+     - 100 us, 0.1 / 11.3 ps
 
 Use a gate of at least 250 us for each frequency. The decoded change is the largest difference over 100 Start phases between decoding with the measured and the true betas, its mean kept. Most of it is a constant of the channel, which does not cancel between two channels calibrated on their own. A gate near 1 ms brings the bound to about 1.4 ps; alternatively, start both channels from one Start edge once after calibration and subtract the interval that they report from later measurements. Phase noise adds nothing that matters over these gates.
 
@@ -283,7 +283,7 @@ Written by ``scripts/results_table.py`` from signoff's values and verdicts of CI
 
 .. results_table end: performance
 
-In CI of commit 758ea69 the sweep's calibration at tt gave f_H 597.2 MHz and f_L 270.4 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on the circuit and benches of commit 24adea3, before the timing path to ``fast`` ran as transistors in the sweep, before the free-running ring counter and before the ring's n switches were widened. They have not been run again since.
+In CI of commit 758ea69 the sweep's calibration at tt gave f_H 597.2 MHz and f_L 270.4 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on commit e051722, whose circuit is that of CI of commit 758ea69: the ring with its widened n switches, extracted, and the timing path to ``fast`` as transistors in every conversion.
 
 .. list-table::
    :header-rows: 1
@@ -295,34 +295,34 @@ In CI of commit 758ea69 the sweep's calibration at tt gave f_H 597.2 MHz and f_L
      - ff_hot
      - Run, view
    * - INL over 1,000 Start phases, rms / peak
-     - 0.82 / 1.96 ps
-     - 3.65 / 8.30 ps
-     - 0.20 / 0.54 ps
-     - ``make inl``, model, commit 24adea3
+     - 0.48 / 1.50 ps
+     - 1.26 / 3.37 ps
+     - 0.29 / 0.75 ps
+     - ``make inl``, model, commit e051722
    * - Nutt interval, single-shot precision from ring noise, calibration and the model's INL, 10 ns to 655 us
-     - 0.83 to 1.68 ps
-     - 1.33 to 6.74 ps
-     - 1.00 to 1.19 ps
-     - ``make nutt``, model, 200 pairs an interval, commit 24adea3
+     - 1.05 to 1.22 ps
+     - 1.57 to 2.20 ps
+     - 1.01 to 1.22 ps
+     - ``make nutt``, model, 200 pairs an interval, commit e051722
    * - Nutt interval error, logic as transistors (limit 30 ps)
      - in CI, above
-     - -2.46 ps
-     - -3.26 ps
-     - ``make logic-corners``, extracted ring, commit 24adea3
+     - +0.92 ps
+     - -5.39 ps
+     - ``make logic-corners``, extracted ring, commit e051722
    * - Supply current, conversions at 1 MHz, logic as transistors (limit 1.2 mA at tt)
      - in CI, above
-     - 0.225 mA
-     - 0.515 mA
-     - ``make logic-corners``, extracted ring, commit 24adea3
+     - 0.239 mA
+     - 0.549 mA
+     - ``make logic-corners``, extracted ring, commit e051722
 
-Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (0.83 to 0.96 ps at tt, 1.33 ps at ss_cold and 1.00 ps at ff_hot where both Starts share a phase, so that INL cancels, in the ``make nutt`` record of commit 24adea3), and the transistors' deterministic error over the Start phase, 0.40, 1.04 and 0.28 ps rms a conversion at tt, ss_cold and ff_hot in the sweep of CI of commit 758ea69. Taken as a root sum of squares for two conversions, the single-shot precision is about 1.1 ps at tt, 2.0 ps at ss_cold and 1.1 ps at ff_hot, with the noise part from the ring before its n switches were widened. The jitter bench's figure in the table above counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
+Single-shot precision is given for a Nutt interval, two conversions. Its parts are the ring's phase noise, which the model carries as a random walk at each mode's rate from the jitter bench's .noise estimate and weighs as the decoding does (1.05 and 1.07 ps at tt, 1.57 and 1.74 ps at ss_cold and 1.11 and 1.01 ps at ff_hot at the shortest and the longest interval, where both Starts share a phase, so that INL cancels, in the ``make nutt`` record of commit e051722), and the transistors' deterministic error over the Start phase, 0.40, 1.04 and 0.28 ps rms a conversion at tt, ss_cold and ff_hot in the sweep of CI of commit 758ea69. Taken as a root sum of squares for two conversions, the single-shot precision is about 1.2 ps at tt, 2.3 ps at ss_cold and 1.2 ps at ff_hot. The jitter bench's figure in the table above counts the whole running time of a conversion at full weight, so it bounds the noise part from above. ngspice devices are silent in a transient, so every noise figure here is an estimate from .noise, with white noise at mid-swing only and no flicker noise.
 
 The ring's phase step at each switch to slow depends a little on where the switch lands within a pair of stage transits, which calibration cannot see, and the model carries it. On the ring before its n switches were widened, rising and falling transits sped up unequally and the step moved the settled slow edges by 19.2 ps at ss_cold, which reached the sweep as a slow drift across the Start phases; now they move by 4.9 ps (``make switch-step``, design review D7 and D11).
 
 Offset against supply and temperature
 -------------------------------------
 
-The decoded offset follows the supply and the temperature, because the receiver, the switching path and the ring's start all slow down with them. One conversion at phase 0 was run at 1.75, 1.80 and 1.85 V at 27 C, and at -30, 27 and 85 C at 1.80 V, typical process (``make sensitivity``, extracted ring, logic in its digital view, on the circuit of commit 24adea3, before the ring's n switches were widened, and not run again since):
+The decoded offset follows the supply and the temperature, because the receiver, the switching path and the ring's start all slow down with them. One conversion at phase 0 was run at 1.75, 1.80 and 1.85 V at 27 C, and at -30, 27 and 85 C at 1.80 V, typical process (``make sensitivity``, extracted ring, logic in its digital view with the timing path to ``fast`` as transistors, commit e051722):
 
 .. list-table::
    :header-rows: 1
@@ -332,13 +332,13 @@ The decoded offset follows the supply and the temperature, because the receiver,
      - Calibrated at each setting
      - Calibration held at 1.80 V, 27 C
    * - Supply
-     - +1.47 ps/mV
-     - -23.6 ps/mV
+     - +1.99 ps/mV
+     - -24.6 ps/mV
    * - Temperature
-     - -0.90 ps/C
-     - +9.96 ps/C
+     - -1.00 ps/C
+     - +9.87 ps/C
 
-With calibration at each setting, only the offset moves, and it cancels in a Nutt interval as long as both conversions see the same supply and temperature. The second column is what a measurement sees when the supply or the temperature moves after calibration: the ring's frequency changes by about 0.1% per mV (f_H 591.9, 622.0 and 651.1 MHz at 1.75, 1.80 and 1.85 V), and the decoding weighs about 28 ns of ring running with the calibrated period. A supply difference between the two conversions of one measurement therefore moves the interval by about 24 ps per mV. To keep a measurement within the specification's 12 ps rms, with the converter's own single-shot precision (below) taking about 2.9 ps of it, the supply seen by the two conversions must differ by less than 0.5 mV rms at the macro's pins. Supply noise that both conversions see alike cancels. Recalibrate after a change of the supply's set point or of the temperature by more than a few degrees; a drift of 1 C after calibration moves a conversion by about 10 ps.
+With calibration at each setting, only the offset moves, and it cancels in a Nutt interval as long as both conversions see the same supply and temperature. The second column is what a measurement sees when the supply or the temperature moves after calibration: the ring's frequency changes by about 0.1% per mV (f_H 568.5, 597.2 and 625.0 MHz at 1.75, 1.80 and 1.85 V), and the decoding weighs about 28 ns of ring running with the calibrated period. A supply difference between the two conversions of one measurement therefore moves the interval by about 25 ps per mV. To keep a measurement within the specification's 12 ps rms, with the converter's own single-shot precision (above) taking at most about 2.3 ps of it, the supply seen by the two conversions must differ by less than 0.5 mV rms at the macro's pins. Supply noise that both conversions see alike cancels. Recalibrate after a change of the supply's set point or of the temperature by more than a few degrees; a drift of 1 C after calibration moves a conversion by about 10 ps.
 
 Area
 ----
@@ -363,7 +363,7 @@ Area
      - about 10,600 um2
      - Estimate: the ring as drawn, the logic's routed die, the other blocks, and 15% for wiring between them
 
-The ring is over its budget of 2,500 um2, because its stages were widened for the 15 fF of wiring that the drawn row gives each node, and each fast branch's n switch was then widened from 6.5 to 13 um so that the ring's rising and falling transits speed up alike (design review, D11). The wider switches lengthened the stage pitch from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, and they put the macro's estimate about 6% over the 10,000 um2 budget. Only the ring is drawn.
+The ring is over its budget of 3,500 um2, because its stages were widened for the 15 fF of wiring that the drawn row gives each node, and each fast branch's n switch was then widened from 6.5 to 13 um so that the ring's rising and falling transits speed up alike (design review, D11). The wider switches lengthened the stage pitch from 10.58 to 12.73 um and the ring from 3,470 to 4,174 um2, and they put the macro's estimate about 6% over the 10,000 um2 budget. A denser logic die, 63.1 x 63.1 um at 70% starting utilization, would bring the estimate to about 9,800 um2, but the routed logic then missed setup at ss_n40C_1v60 by 0.364 ns (``signoff sim signoff/kaoringstamp.toml flow --corner tt``, design failures), so the flow stays at 60%. Only the ring is drawn.
 
 Plots
 -----

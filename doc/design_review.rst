@@ -96,7 +96,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - The corner rows ran conv_ctrl in d_cosim with one 250 ps output delay at every corner, and ``fast`` came from a buf_2 there but from an o21ai_0 in the synthesized netlist.
      - serious
      - ``fast`` leaves conv_ctrl through one named kit cell, a sky130_fd_sc_hd__buf_4 (u_fast_driver), kept through synthesis, where the kit's Liberty supplies it as a black box. The digital view instantiates the same cell as transistors. Its delays come from the kit's Liberty at the corner's process, supply and temperature (nearest library): a dfrtp_1 clock to output for every output (364, 740 and 247 ps at tt, ss_cold and ff_hot), and for ``fast`` the xor2_1 and o21ai_0 that the synthesized netlist places in front of the named cell (243, 452 and 162 ps). A unit test checks that the synthesized netlist holds exactly that path. ``make logic-corners`` runs the macro bench, with the logic as transistors, at ss_cold and ff_hot.
-     - ``make logic-corners``: Nutt interval error -2.46 ps at ss_cold and -3.26 ps at ff_hot, with the logic as transistors (records below).
+     - ``make logic-corners``: Nutt interval error +0.92 ps at ss_cold and -5.39 ps at ff_hot, with the logic as transistors, on the ring with its widened n switches (commit e051722; -2.46 and -3.26 ps on commit 24adea3; records below).
    * - D5
      - Each conversion run cost 400 to 480 CPU seconds, and CI took 4,540 s of its 7,200 s limit. 170 of 533 device instances were bench loads and output cells, and about 65 ns of each 290 ns run came before the Start.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - The decoded offset moves by about 417 ps between 1.62 and 1.98 V at tt (about 1.2 ps per mV), and by -94 ps from -30 to 85 C, on the schematic. The Nutt subtraction removes it only as far as both conversions of a measurement see the same supply.
      - serious for the user
      - The datasheet states the offset's sensitivity to supply and temperature, and the supply difference between the two conversions of a measurement that keeps the 12 ps.
-     - ``make sensitivity``: one conversion (phase 0) at 1.75, 1.80 and 1.85 V and at -30, 27 and 85 C at tt, extracted ring. Each calibrated at its own setting, the offset moves by 1.47 ps per mV and -0.90 ps per C. With the calibration held at 1.8 V and 27 C it moves by -23.6 ps per mV and 9.96 ps per C, because the ring's frequency moves by about 0.1% per mV and the decoding weighs about 28 ns of ring running with the calibrated period. In the datasheet.
+     - ``make sensitivity``: one conversion (phase 0) at 1.75, 1.80 and 1.85 V and at -30, 27 and 85 C at tt, extracted ring. On the ring with its widened n switches (commit e051722), each calibrated at its own setting, the offset moves by 1.99 ps per mV and -1.00 ps per C. With the calibration held at 1.8 V and 27 C it moves by -24.6 ps per mV and 9.87 ps per C, because the ring's frequency moves by about 0.1% per mV and the decoding weighs about 28 ns of ring running with the calibrated period. In the datasheet.
    * - D9
      - XSPICE's analog-to-digital bridge sees a crossing only at an accepted time point, so on the 10 ps largest step it passed each clock edge on to the logic 0 to 10 ps late at random, and every switch of ``fast`` with it. The first switch to slow of sweep phase 5 at tt fell 6.6 ps late, which moved that conversion by about 3.8 ps and left the model row at 4.88 ps against 3 ps. The same lag carried about a third of the variance of the 1.93 ps rms at tt.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - D7's mechanism: a stage's rising transit, pulled up by the p branches, sped up from slow to fast by less than its falling one. On the extracted ring (``make transit``, commit dcfdc95) the speed-ups were 2.193 and 2.485 at tt, 13.3% apart, and 9.4% apart at ss_cold, 10.1% at ff_hot, 12.2% at sf and 13.3% at fs. A switch landing in one kind of transit then steps the ring's phase differently from one landing in the other, with a period of two stage delays.
      - moderate
      - The n switch of each fast branch is 13 um, 6.5 times its 2.0 um driver, so that rising and falling transits speed up alike. The fast-line drivers are as before, because wider ones on fast_line switched the n switches well ahead of the p switches and brought the step back. The changes tried and their figures are in the failure notes (Switch step).
-     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep in CI of 758ea69: 0.40 ps rms and 0.74 ps peak at tt, 1.04 and 2.51 ps at ss_cold and 0.28 and 0.55 ps at ff_hot, against 0.94 and 1.72, 2.99 and 7.39, and 0.42 and 0.86 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors at tt. The first switch of each side spreads over 0.60 and 0.28 ps at tt.
+     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep in CI of 758ea69: 0.40 ps rms and 0.74 ps peak at tt, 1.04 and 2.51 ps at ss_cold and 0.28 and 0.55 ps at ff_hot, against 0.94 and 1.72, 2.99 and 7.39, and 0.42 and 0.86 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors at tt. The first switch of each side spreads over 0.60 and 0.28 ps at tt. ``make inl`` (model, parameters from the ring block runs at each corner, commit e051722): 0.48 ps rms and 1.50 ps peak at tt, 1.26 and 3.37 ps at ss_cold and 0.29 and 0.75 ps at ff_hot, against 0.82 and 1.96, 3.65 and 8.30, and 0.20 and 0.54 ps before the n switches were widened (commit 24adea3).
    * - T3
      - At ss_n40C_1v60 the half-cycle hand-over (flag_ref_meta on the falling ring edge into flag_ring on the rising edge) missed setup by 0.10 ns at half the fast period, and no stronger kit flip-flop has a shorter setup.
      - serious
@@ -155,7 +155,7 @@ These runs cover R3, D3, D4, D7, D8 and D11. They were made outside CI on the ex
 
 The sweep with each fast line split into a resistor ladder along the stage order (``make ladder``, D3, 14.1 and 12.2 Ohm from the middle to the farthest switch) gives 0.92 ps rms and 1.73 ps peak at tt, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI of 81d58c3, both with the timing path as transistors. On the circuit and benches of commit 24adea3, with the bridges in the path, it gave 1.61 ps rms and 4.81 ps peak against 1.93 and 5.62 ps.
 
-The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is -2.46 ps and the supply current 0.225 mA, at ff_hot -3.26 ps and 0.515 mA, with no ring edge while the macro is idle. At tt in CI the figures are -2.60 ps and 0.361 mA.
+The macro bench with the logic as transistors (``make logic-corners``, D4) converts at both extremes: at ss_cold the Nutt interval error is +0.92 ps and the supply current 0.239 mA, at ff_hot -5.39 ps and 0.549 mA, with no ring edge while the macro is idle (commit e051722). At tt, in CI of commit 758ea69, the figures are -0.97 ps and 0.382 mA.
 
 The switch-step runs of D7 were copies of decks that ``signoff sim`` staged in the CI run above at ss_cold, run by hand with ngspice 45 and not kept in the project: the sweep's conversion decks of phases 0, 7, 12 and 15 with the ring clock, ``fast``, the fast lines and the supply also saved, and the ring bench's deck with its switch set to a fixed time (20 ns plus 26.4 ps steps) and the run extended to 45 ns. The changes tried used that ring bench deck with the schematic ring in place of the extracted one, 13.5 fF on each ring node and 35 fF on each fast line. For each fast-to-slow switch, the step is the time of the settled edges (a line through the last slow edges, or the first fast edges after the switch back) less the time an instant change of frequency would give from the ring phase at the switch.
 

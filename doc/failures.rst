@@ -149,7 +149,9 @@ With the timing path as transistors but its flags loaded by one gate each, the m
 
 Model away from the transistors at ss_cold and ff_hot
 -----------------------------------------------------
-With the ring's n switches widened (CI of commit 758ea69), the model agrees with the transistors within 1.96 ps at tt, where the row is judged, but within 2.62 ps at ss_cold (mean -0.37 ps) and 3.00 ps at ff_hot, both over the 2 ps budget of the design. At ff_hot the model sits above the transistors by 1.99 to 3.00 ps at every phase, a mean of +2.52 ps, so the difference is an offset common to the 16 conversions rather than a phase-dependent error. Before the change the same figures were 3.66 ps at ss_cold and 1.37 ps at ff_hot (CI of commit 81d58c3). The block runs at ff_hot fit the phase step within 0.09 ps at the switch to slow and 0.36 ps at the switch back, so the step fit is not where the offset comes from. The conversion and the edge that carry it were not traced in this revision, and the model was not changed.
+With the ring's n switches widened (CI of commit 758ea69), the model agrees with the transistors within 1.96 ps at tt, where the row is judged, but within 2.62 ps at ss_cold (mean -0.37 ps) and 3.00 ps at ff_hot, both over the 2 ps budget of the design. At ff_hot the model sits above the transistors by 1.99 to 3.00 ps at every phase, a mean of +2.52 ps, so the difference is an offset common to the 16 conversions rather than a phase-dependent error. Before the change the same figures were 3.66 ps at ss_cold and 1.37 ps at ff_hot (CI of commit 81d58c3). The block runs at ff_hot fit the phase step within 0.09 ps at the switch to slow and 0.36 ps at the switch back, so the step fit is not where the offset comes from. The conversion and the edge that carry it were not traced in that revision, and the model was not changed.
+
+Traced later at ff_hot (commit e051722, ``signoff sim`` of a copy of the sweep bench restricted to phases 0, 5, 10 and 15, not kept): the model and the transistors count alike up to cycle 7 or 8 and part after it, with the model 2.22 to 3.00 ps above. Read from the saved ring clock and ``fast`` of each conversion as the block runs are read, the ring's phase at the Start is -0.14490 periods in the conversions against -0.14567 in the block runs, 1.0 ps of fast running ahead, and each switch to slow steps the phase 0.35 to 1.06 ps of fast running further than the block runs' fit, at every cycle of all four conversions; each switch back steps 0.0 to 0.2 ps further with the flags rising and 0.4 to 0.8 ps with them falling. Weighed as the decoding weighs each cycle, these make about 2.6 ps, the offset seen. The same copy with a 5 ps largest step in place of 10 ps, phases 0 and 5 with their own block runs and held ring, put the model 0.84 ps above the transistors at both phases (against 2.36 and 3.00 ps), and moved f_H from 756.96 to 759.37 MHz. At ff_hot a stage transit takes about 44 ps, so the 10 ps step is coarse there, and most of the offset is the simulator's error, which differs between the block runs and the conversions. The sweep keeps 10 ps, because the model row is judged at tt and CI's time would not hold a halved step at every corner.
 
 Jitter bench timed out waiting for a core
 ------------------------------------------
@@ -169,5 +171,12 @@ The first switch-step runs passed the run's end to ``tran`` as a number in nanos
 
 Block-run decks keep a failed measure's old value
 -------------------------------------------------
-``benches/transit.sp`` and ``benches/switch_step.sp`` compute their figures in ngspice's control language, and a ``meas`` that finds no crossing keeps the value of the one before, so a missing edge would pass unnoticed into a speed-up or a step. Clearing each vector with ``let`` before its ``meas`` made every measure read zero at tt, because the measure then no longer replaces the vector, so that guard was not kept. The recorded figures were read against runs made another way: the transits of the ring before the change give 2.193 and 2.485 at tt, as the review's own run of stages 3 to 10 did (2.192 and 2.485), and the steps of each switch-step run lie on one smooth curve of the switch time. The switch-step figures were not rerun at a smaller time step; at the 10 ps largest step D7's points scattered by about 4 ps, which is of the size of the 4.9 ps now measured. A guard that fails the run on a missing edge is still to be written.
+``benches/transit.sp`` and ``benches/switch_step.sp`` compute their figures in ngspice's control language, and a ``meas`` that finds no crossing keeps the value of the one before, so a missing edge would pass unnoticed into a speed-up or a step. A first guard cleared each vector with ``let`` before its ``meas``, and every figure read zero; that guard was not kept and its cause was not found. The second, written the same way, first tested the vectors with ``<`` inside a ``let`` line, which ngspice takes as reading input from a file ("0): No such file or directory"), so the test was lost. Each measured vector is now set to -1 before its ``meas`` and tested with ``lt``, and a run with a missing edge stops with an error that names the edge. ``tests/test_ring_step_decks.py`` runs both decks on an ideal ring (``tests/cases/ideal_ring.spice``): transits of a resistor ratio of 2.0 rising and 2.5 falling read 1.995 and 2.505 (split 25.6%), the same ratios the other way round read a split of -20%, a half that never starts and a ring that stops when slow both end the run with their error, and a switch that changes the ring's whole time scale, an instant change of frequency, gives the same step within 0.2 ps at all eight switch times, with the step doubling when the slow ring is three times slower in place of two.
 
+Ideal ring's hard switch placed on the time grid
+------------------------------------------------
+The first ideal ring for the switch-step deck's test chose each node's resistor by a hard test of ``fast`` against half supply. With all four resistors scaled together the switch should change only the ring's time scale, so the step should be the same wherever it lands, but the deck read a sawtooth of 9 ps over each pair of transits (step 159.4 to 168.4 ps). ngspice places no time point at the crossing of a behavioural source's test, so the switch took effect at the next time point, up to the 10 ps largest step later, and the step followed the grid. With the conductance moving smoothly with ``fast`` over its edge, the eight steps agree within 0.2 ps, so the deck's own floor at the 10 ps step is well under the 4.9 ps it measures on the ring, whose switches are transistors on a fast line with edges of some 100 ps.
+
+Logic die at 70% utilization missed setup at the slow library
+-------------------------------------------------------------
+To bring the macro's area estimate under its 10,000 um2 budget, the flow was run with a starting utilization of 70% in place of 60% (``signoff sim signoff/kaoringstamp.toml flow --corner tt``). The die fell from 68.0 x 68.0 to 63.1 x 63.1 um (3,982 um2), which would put the estimate at about 9,800 um2, but the cells ended at 90% of the core and setup at ss_n40C_1v60 missed by 0.364 ns, against 0.064 ns of slack at 60%, with hold and the fast library met and no route violation. The flow stays at 60%, and the estimate over budget stands in the datasheet.

@@ -103,21 +103,21 @@ The ring's phase step at each switch from f_H to f_L depends on where the switch
 
 In CI of 758ea69 the ring ran at f_H 597 MHz and f_L 270 MHz at tt (sweep calibration), and the mismatch samples put the first edge between 102.4 and 104.5 ps. The drawn ring measures 4,174 um2, and Magic's extraction gives it 1,015 fF of wiring in all, 14.3 to 15.2 fF on each ring node. DRC is clean in both of signoff's decks and LVS matches (`signoff run signoff/sro_ring.toml`, SIGNOFF PASS). Its three planted faults are caught: the fast branch at half width fails the ratio row (1.60 to 1.67), the starting stage released by run alone fails the first-edge row (no edge within 1 ns at ss_cold), and one stage's switch gates left off fast_line fail LVS.
 
-The model row is met at tt, where every phase agrees with the transistors within 1.96 ps (CI of 758ea69). The sweep prints the model's deviation and the conversion time at every corner, but the specification judges each at one corner only: at ss_cold the model is 2.62 ps from the transistors at its worst phase (mean -0.37 ps), and at ff_hot 3.00 ps (mean +2.52 ps, an offset common to all 16 phases within 0.5 ps), both over the 2 ps budget of the design (design failures, "Model away from the transistors at ss_cold and ff_hot").
+The model row is met at tt, where every phase agrees with the transistors within 1.96 ps (CI of 758ea69). The sweep prints the model's deviation and the conversion time at every corner, but the specification judges each at one corner only: at ss_cold the model is 2.62 ps from the transistors at its worst phase (mean -0.37 ps), and at ff_hot 3.00 ps (mean +2.52 ps, an offset common to all 16 phases within 0.5 ps), both over the 2 ps budget of the design. At ff_hot most of it is the simulator's error at the 10 ps largest step: two phases run at 5 ps put the model 0.84 ps from the transistors (design failures, "Model away from the transistors at ss_cold and ff_hot").
 
 The project adds three rows of its own for a Start that is high at re-arm. The macro pair's first Start is held over re-arm, and its Nutt interval (rearm_interval) and the ring edges from re-arm to the second Start (rearm_idle_edges) are judged at tt. Sweep phase 2 takes a second Start that rises during the conversion and falls after re-arm, after which no ring edge may follow re-arm at any corner (span_idle_edges).
 
-Records outside CI follow. The transit, switch-step and ring clock records were run on this revision's ring. The ladder was run with the timing path as transistors, on the ring before its n switches were widened, and the others on the circuit and benches of commit 24adea3, before the timing path to `fast` ran as transistors in the digital view, before the free-running ring counter and before the ring's n switches were widened. None of those has been run again since.
+Records outside CI follow. All but the ladder were run on this revision's circuit, the ring with its widened n switches (the logic corners, INL, Nutt, calibration, sensitivity and crossing records on commit e051722). The ladder was run with the timing path as transistors, on the ring before its n switches were widened, and has not been run again.
 
 | Record | Figures | Run |
 |---|---|---|
-| Macro with the logic as transistors at ss_cold | interval error -2.46 ps, supply 0.225 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
-| Macro with the logic as transistors at ff_hot | interval error -3.26 ps, supply 0.515 mA, 0 idle edges | `make logic-corners`, extracted ring, commit 24adea3 |
+| Macro with the logic as transistors at ss_cold | interval error +0.92 ps, supply 0.239 mA, 0 idle edges | `make logic-corners`, extracted ring, commit e051722 |
+| Macro with the logic as transistors at ff_hot | interval error -5.39 ps, supply 0.549 mA, 0 idle edges | `make logic-corners`, extracted ring, commit e051722 |
 | Sweep at tt with each fast line as an RC ladder (14.1 and 12.2 Ohm) | 0.92 ps rms, 1.73 ps peak, 16 conversions, against 0.94 and 1.72 ps with each line as one node in CI of 81d58c3, both on the ring before its n switches were widened | `make ladder`, extracted ring, digital logic with its timing path as transistors |
-| INL of the model over 1,000 Start phases, rms / peak | tt 0.82 / 1.96 ps, ss_cold 3.65 / 8.30 ps, ff_hot 0.20 / 0.54 ps | `make inl`, model, commit 24adea3 |
-| Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 0.83 to 1.68 ps, ss_cold 1.33 to 6.74 ps, ff_hot 1.00 to 1.19 ps | `make nutt`, model, commit 24adea3 |
-| Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model, commit 24adea3 |
-| Decoded offset against supply and temperature at tt, one conversion | +1.47 ps/mV and -0.90 ps/C calibrated at each setting; -23.6 ps/mV and +9.96 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring, commit 24adea3 |
+| INL of the model over 1,000 Start phases, rms / peak | tt 0.48 / 1.50 ps, ss_cold 1.26 / 3.37 ps, ff_hot 0.29 / 0.75 ps; before the n switches were widened 0.82 / 1.96, 3.65 / 8.30 and 0.20 / 0.54 ps | `make inl`, model, commit e051722 |
+| Single-shot precision of a Nutt interval from ring noise, calibration and the model's INL, 10 ns to 655 us | tt 1.05 to 1.22 ps, ss_cold 1.57 to 2.20 ps, ff_hot 1.01 to 1.22 ps | `make nutt`, model, commit e051722 |
+| Calibration gate for beta2 within 2e-4 | tt 150 us, ss_cold 220 us, ff_hot 120 us | `make calibration`, model, commit e051722 |
+| Decoded offset against supply and temperature at tt, one conversion | +1.99 ps/mV and -1.00 ps/C calibrated at each setting; -24.6 ps/mV and +9.87 ps/C with the calibration held at 1.8 V, 27 C | `make sensitivity`, extracted ring, commit e051722 |
 | Ring clock at the flow's Liberty corners | f_H 388.99 and f_L 182.14 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 125.6 ps apart; 801.33 and 353.01 MHz at ff, 1.95 V, -40 C, 17.1 ps apart; f_H 406.57 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
 | Stage transits held fast and held slow, speed-up of rising and falling transits | tt 2.174 / 2.242 (3.1% apart), ss_cold 2.136 / 2.145 (0.5%), ff_hot 2.334 / 2.333 (0.0%), sf 2.187 / 2.226 (1.8%), fs 2.165 / 2.248 (3.8%); before the n switches were widened 13.3, 9.4, 10.1, 12.2 and 13.3% | `make transit`, extracted ring |
 | Settled slow edges against where a switch to slow lands, peak to peak over 1.4 ripple periods | 4.9 ps at ss_cold, 19.2 ps before the n switches were widened | `make switch-step`, extracted ring |
@@ -130,7 +130,7 @@ Open items stand in `signoff/pending`.
 The project needs the machine's tools: ngspice 45 with XSPICE, Yosys with read_slang, KLayout's Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, and the sign-off command `signoff`, which also extracts the drawn ring. Two commands set up, build and run:
 
     make conversion    # builds the logic views, draws and extracts the ring, and simulates one conversion at typical
-    make test          # unit tests of the decoding, measurements, converters, extraction merge and runner
+    make test          # unit tests of the decoding, measurements, block-run decks, converters, extraction merge and runner
 
 `make signoff` runs `signoff run` on `signoff/kaoringstamp.toml` and `signoff/sro_ring.toml`, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not yet met or built stand in `signoff/pending`, and a run with open items ends with `SIGNOFF OPEN`. CI (`.ci/run`) builds everything, runs the tests and both sign-offs, and prints the pending list, each bench's time, the ngspice CPU of the command benches and the wall time.
 
