@@ -131,7 +131,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - D7's mechanism: a stage's rising transit, pulled up by the p branches, sped up from slow to fast by less than its falling one. On the extracted ring (``make transit``, commit dcfdc95) the speed-ups were 2.193 and 2.485 at tt, 13.3% apart, and 9.4% apart at ss_cold, 10.1% at ff_hot, 12.2% at sf and 13.3% at fs. A switch landing in one kind of transit then steps the ring's phase differently from one landing in the other, with a period of two stage delays.
      - moderate
      - The n switch of each fast branch is 13 um, 6.5 times its 2.0 um driver, so that rising and falling transits speed up alike. The fast-line drivers are as before, because wider ones on fast_line switched the n switches well ahead of the p switches and brought the step back. The changes tried and their figures are in the failure notes (Switch step).
-     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before. Sweep in CI of 758ea69: 0.40 ps rms and 0.74 ps peak at tt, 1.04 and 2.51 ps at ss_cold and 0.28 and 0.55 ps at ff_hot, against 0.94 and 1.72, 2.99 and 7.39, and 0.42 and 0.86 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors at tt. The first switch of each side spreads over 0.60 and 0.28 ps at tt. ``make inl`` (model, parameters from the ring block runs at each corner, commit e051722): 0.48 ps rms and 1.50 ps peak at tt, 1.26 and 3.37 ps at ss_cold and 0.29 and 0.75 ps at ff_hot, against 0.82 and 1.96, 3.65 and 8.30, and 0.20 and 0.54 ps before the n switches were widened (commit 24adea3).
+     - ``make transit`` on the extracted ring: split 3.1% at tt (2.174 and 2.242), 0.5% at ss_cold, 0.0% at ff_hot, 1.8% at sf and 3.8% at fs, ratio 2.21, 2.14 and 2.33 at tt, ss_cold and ff_hot, so tt and fs stay above the 2% aimed at. ``make switch-step`` at ss_cold: the settled slow edges move by 4.9 ps peak to peak as the switch moves across 1.4 ripple periods, 19.2 ps before; a copy of the deck with a 2 ps largest step in place of 10 ps gives 5.0 ps (``signoff sim`` at ss_cold, commit e051722), and on an ideal ring whose switch is an instant change of frequency the deck reads 0.17 ps (``tests/test_ring_step_decks.py``). Sweep in CI of 758ea69: 0.40 ps rms and 0.74 ps peak at tt, 1.04 and 2.51 ps at ss_cold and 0.28 and 0.55 ps at ff_hot, against 0.94 and 1.72, 2.99 and 7.39, and 0.42 and 0.86 ps in CI of 81d58c3, and the model within 1.96 ps of the transistors at tt. The first switch of each side spreads over 0.60 and 0.28 ps at tt. ``make inl`` (model, parameters from the ring block runs at each corner, commit e051722): 0.48 ps rms and 1.50 ps peak at tt, 1.26 and 3.37 ps at ss_cold and 0.29 and 0.75 ps at ff_hot, against 0.82 and 1.96, 3.65 and 8.30, and 0.20 and 0.54 ps before the n switches were widened (commit 24adea3).
    * - T3
      - At ss_n40C_1v60 the half-cycle hand-over (flag_ref_meta on the falling ring edge into flag_ring on the rising edge) missed setup by 0.10 ns at half the fast period, and no stronger kit flip-flop has a shorter setup.
      - serious

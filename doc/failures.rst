@@ -171,11 +171,11 @@ The first switch-step runs passed the run's end to ``tran`` as a number in nanos
 
 Block-run decks keep a failed measure's old value
 -------------------------------------------------
-``benches/transit.sp`` and ``benches/switch_step.sp`` compute their figures in ngspice's control language, and a ``meas`` that finds no crossing keeps the value of the one before, so a missing edge would pass unnoticed into a speed-up or a step. A first guard cleared each vector with ``let`` before its ``meas``, and every figure read zero; that guard was not kept and its cause was not found. The second, written the same way, first tested the vectors with ``<`` inside a ``let`` line, which ngspice takes as reading input from a file ("0): No such file or directory"), so the test was lost. Each measured vector is now set to -1 before its ``meas`` and tested with ``lt``, and a run with a missing edge stops with an error that names the edge. ``tests/test_ring_step_decks.py`` runs both decks on an ideal ring (``tests/cases/ideal_ring.spice``): transits of a resistor ratio of 2.0 rising and 2.5 falling read 1.995 and 2.505 (split 25.6%), the same ratios the other way round read a split of -20%, a half that never starts and a ring that stops when slow both end the run with their error, and a switch that changes the ring's whole time scale, an instant change of frequency, gives the same step within 0.2 ps at all eight switch times, with the step doubling when the slow ring is three times slower in place of two.
+``benches/transit.sp`` and ``benches/switch_step.sp`` compute their figures in ngspice's control language, and a ``meas`` that finds no crossing keeps the value of the one before, so a missing edge would pass unnoticed into a speed-up or a step. A first guard cleared each vector with ``let`` before its ``meas``, and every figure read zero; that guard was not kept and its cause was not found. The second, written the same way, first tested the vectors with ``<`` inside a ``let`` line, which ngspice takes as reading input from a file ("0): No such file or directory"), so the test was lost. Each measured vector is now set to -1 before its ``meas`` and tested with ``lt``, and a run with a missing edge stops with an error that names the edge. ``tests/test_ring_step_decks.py`` runs both decks on an ideal ring (``tests/cases/ideal_ring.spice``): transits of a resistor ratio of 2.0 rising and 2.5 falling read 1.995 and 2.505 (split 25.6%), the same ratios the other way round read a split of -20%, a half that never starts and a ring that stops when slow both end the run with their error, and a switch that changes the ring's whole time scale, an instant change of frequency, gives the same step within 0.17 ps at all eight switch times with the slow ring twice as slow and within 0.49 ps with it three times as slow, where the step doubles.
 
 Ideal ring's hard switch placed on the time grid
 ------------------------------------------------
-The first ideal ring for the switch-step deck's test chose each node's resistor by a hard test of ``fast`` against half supply. With all four resistors scaled together the switch should change only the ring's time scale, so the step should be the same wherever it lands, but the deck read a sawtooth of 9 ps over each pair of transits (step 159.4 to 168.4 ps). ngspice places no time point at the crossing of a behavioural source's test, so the switch took effect at the next time point, up to the 10 ps largest step later, and the step followed the grid. With the conductance moving smoothly with ``fast`` over its edge, the eight steps agree within 0.2 ps, so the deck's own floor at the 10 ps step is well under the 4.9 ps it measures on the ring, whose switches are transistors on a fast line with edges of some 100 ps.
+The first ideal ring for the switch-step deck's test chose each node's resistor by a hard test of ``fast`` against half supply. With all four resistors scaled together the switch should change only the ring's time scale, so the step should be the same wherever it lands, but the deck read a sawtooth of 9 ps over each pair of transits (step 159.4 to 168.4 ps). ngspice places no time point at the crossing of a behavioural source's test, so the switch took effect at the next time point, up to the 10 ps largest step later, and the step followed the grid. With the conductance moving smoothly with ``fast`` over its edge, the eight steps agree within 0.17 ps, so the deck's own floor at the 10 ps step is well under the 4.9 ps it measures on the ring (5.0 ps with a 2 ps largest step), whose switches are transistors on a fast line with edges of some 100 ps.
 
 Logic die at 70% utilization missed setup at the slow library
 -------------------------------------------------------------
