@@ -127,7 +127,7 @@ The table below holds signoff's figures of one CI run (``.ci/run`` on a clean cl
 
 .. results_table begin: performance
 
-Written by ``scripts/results_table.py`` from signoff's values and verdicts of CI on a clean clone of commit 758ea69. A dash marks a corner at which the row is not judged.
+Written by ``scripts/results_table.py`` from signoff's values and verdicts of CI on a clean clone of commit c6269c7. A dash marks a corner at which the row is not judged.
 
 .. list-table::
    :header-rows: 1

@@ -66,11 +66,11 @@ All outputs but div_out change on rising clk_ref. A Start that arrives during a 
 
 ## Results
 
-The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit 758ea69, alone on a machine with 8 cores, took 3,716 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 3,623 s and 23,712 CPU seconds with its tools (22,166 s of it ngspice in the command benches), and `signoff run signoff/sro_ring.toml` 36 s. On the same machine, each run alone and one after the other (runs started together timed out, see the failure notes), CI of the landed commit 24adea3 took 2,824 s, so this revision's CI takes 1.32 times as long, with the timing path as transistors in every conversion and the wider ring.
+The results table holds signoff's figures of one CI run (`.ci/run` on a clean clone with an empty HOME), which the line above the table names, and `make results` writes it (see Quick start). sro_ring is simulated from its extracted layout in every bench; start_rx, ref_buf, ring_buf and div_drv from their schematics, with junction areas and estimated wire loads. The sweep runs the logic in its digital view with the timing path to `fast` as transistors, and the macro bench all of it as sky130_fd_sc_hd transistors. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C). The CI run of commit 758ea69, alone on a machine with 8 cores, took 3,716 s of wall time, of which `signoff run signoff/kaoringstamp.toml` took 3,623 s and 23,712 CPU seconds with its tools (22,166 s of it ngspice in the command benches), and `signoff run signoff/sro_ring.toml` 36 s. On the same machine, each run alone and one after the other (runs started together timed out, see the failure notes), CI of the landed commit 24adea3 took 2,824 s, so this revision's CI takes 1.32 times as long, with the timing path as transistors in every conversion and the wider ring. CI of commit c6269c7, which adds the block-run decks' tests and the records, ran alone on another machine with 8 cores in 4,078 s, of which the kaoringstamp sign-off took 3,945 s and 26,238 CPU seconds with its tools (24,471 s of it ngspice in the command benches, against 22,166 s for the same benches before), and every figure of the table above came out as in CI of 758ea69. CI of commit 24adea3 was not run on that machine, so the ratio there was not measured.
 
 <!-- results_table begin: results -->
 
-Written by `scripts/results_table.py` from signoff's values and verdicts of CI on a clean clone of commit 758ea69. A dash marks a corner at which the row is not judged.
+Written by `scripts/results_table.py` from signoff's values and verdicts of CI on a clean clone of commit c6269c7. A dash marks a corner at which the row is not judged.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Status | Bench, view |
 |---|---|---|---|---|---|---|
