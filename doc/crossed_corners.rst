@@ -45,7 +45,7 @@ The locked corners pair the slow process with low supply and cold, and the fast 
 Results
 -------
 
-Nothing failed at the crossings. Every block started, the ring converted all 16 Start phases at each crossing, and every row that the three benches measure is met. The closest is the jitter estimate at ff_hot_low, 4.68 ps against the stretch goal of 5 ps. The figures come from ``make crossed`` on the design of the CI run recorded in the design review (commit 32bd528), each bench run once by ``signoff sim benches/crossed.toml BENCH --corner CROSSING --samples 0``, with the log of each crossing in ``build/records/crossed.CROSSING.log``.
+Every block started, the ring converted all 16 Start phases at each crossing run, and every row of the specification that the three benches measure is met. The closest is the jitter estimate at ff_hot_low, 4.69 ps against the stretch goal of 5 ps. The figures come from ``make crossed`` on commit e051722, the ring with its widened n switches (design review, D11), each bench run once by ``signoff sim benches/crossed.toml BENCH --corner CROSSING --samples 0``, with the log of each crossing in ``build/records/crossed.CROSSING.log``. The fs crossing had not finished when this page was written, so it is not in the table; on the ring before the n switches were widened it gave a first edge of 105.8 ps, a ratio of 2.352, 2.75 ps of jitter and 1.46 / 3.00 ps of sweep error.
 
 .. list-table::
    :header-rows: 1
@@ -57,49 +57,48 @@ Nothing failed at the crossings. Every block started, the ring converted all 16 
      - Sweep error rms / peak (ps)
      - Conversions
      - Longest conversion (ns)
+     - Model against transistors, worst phase (ps)
    * - ss_hot_low
-     - 157.9
-     - 2.293
-     - 3.68
-     - 1.96 / 3.66
+     - 158.9
+     - 2.166
+     - 3.70
+     - 0.62 / 1.31
      - 16
      - 215.7
+     - 2.29
    * - ss_cold_high
-     - 100.6
-     - 2.313
-     - 2.19
-     - 1.64 / 3.74
+     - 101.4
+     - 2.177
+     - 2.22
+     - 0.47 / 0.97
      - 16
      - 215.5
+     - 2.68
    * - ff_cold_high
-     - 65.0
-     - 2.406
-     - 3.16
-     - 1.66 / 3.47
+     - 65.7
+     - 2.277
+     - 3.18
+     - 0.49 / 0.95
      - 16
      - 215.1
+     - 3.19
    * - ff_hot_low
-     - 102.4
-     - 2.397
-     - 4.68
-     - 0.80 / 1.48
+     - 103.3
+     - 2.284
+     - 4.69
+     - 0.44 / 0.99
      - 16
      - 215.2
+     - 1.33
    * - sf
-     - 103.0
-     - 2.314
-     - 3.16
-     - 1.77 / 4.22
+     - 104.2
+     - 2.205
+     - 3.18
+     - 0.56 / 0.95
      - 16
      - 215.3
-   * - fs
-     - 105.8
-     - 2.352
-     - 2.75
-     - 1.46 / 3.00
-     - 16
-     - 215.3
+     - 2.77
 
-The limits are those of the specification: a first edge of at most 200 ps, a ratio from 2.05 to 2.6, 12 ps rms and 30 ps peak error (6 ps rms as a stretch goal), 16 conversions, 400 ns a conversion, and jitter of at most 5 ps rms as a stretch goal. In phase 2 the sweep holds a second Start over re-arm and counts the ring edges from re-arm to the end of the run. It found none at any crossing. Each sweep ended with status 1, because the model row was not measured there, the model not being built at the time of these runs. The ring and jitter benches ended with status 0 at the four crossings whose logs record it (ss_hot_low and ff_hot_low ran before the logs kept each status).
+The limits are those of the specification: a first edge of at most 200 ps, a ratio from 2.05 to 2.6, 12 ps rms and 30 ps peak error (6 ps rms as a stretch goal), 16 conversions, 400 ns a conversion, and jitter of at most 5 ps rms as a stretch goal. In phase 2 the sweep holds a second Start over re-arm and counts the ring edges from re-arm to the end of the run. It found none at any crossing. The specification judges the model against the transistors at tt only, within 3 ps; the sweep prints it at every crossing. Every bench ended with status 0 except the sweep at ff_cold_high, which ended with status 1 because signoff sim compares the model's 3.19 ps at ff_cold_high with the 3 ps of the typical corner. At the fast crossings a stage transit takes about 44 ps, against the sweep's 10 ps largest step, and at ff_hot most of the model's difference from the transistors was found to be the simulator's error at that step (design failures, "Model away from the transistors at ss_cold and ff_hot").
 
-The sweep at ss_cold_high gives 1.64 ps rms against 4.43 ps at ss_cold, where the error follows the phase of each switch to the slow frequency (design review, D7).
+The sweep at ss_cold_high gives 0.47 ps rms against 1.04 ps at ss_cold in CI of commit 758ea69; at both the error follows the phase of each switch to the slow frequency, which is much smaller now that rising and falling transits speed up alike (design review, D7 and D11). On the ring before that change (commit 32bd528, no model) the six crossings gave sweep errors of 0.80 to 1.96 ps rms and 1.48 to 4.22 ps peak, first edges of 65.0 to 157.9 ps, ratios of 2.293 to 2.406 and jitter of 2.19 to 4.68 ps.

@@ -121,7 +121,7 @@ Records outside CI follow. All but the ladder were run on this revision's circui
 | Ring clock at the flow's Liberty corners | f_H 388.99 and f_L 182.14 MHz at ss, 1.60 V, -40 C, ring_clk's high and low times at most 125.6 ps apart; 801.33 and 353.01 MHz at ff, 1.95 V, -40 C, 17.1 ps apart; f_H 406.57 MHz at ss, 1.60 V, 100 C | `make timing-corners`, extracted ring |
 | Stage transits held fast and held slow, speed-up of rising and falling transits | tt 2.174 / 2.242 (3.1% apart), ss_cold 2.136 / 2.145 (0.5%), ff_hot 2.334 / 2.333 (0.0%), sf 2.187 / 2.226 (1.8%), fs 2.165 / 2.248 (3.8%); before the n switches were widened 13.3, 9.4, 10.1, 12.2 and 13.3% | `make transit`, extracted ring |
 | Settled slow edges against where a switch to slow lands, peak to peak over 1.4 ripple periods | 4.9 ps at ss_cold, 19.2 ps before the n switches were widened; 5.0 ps with a 2 ps largest step in place of 10 ps | `make switch-step`, extracted ring; the 2 ps run on a copy of its deck, commit e051722 |
-| Crossings of the supply and temperature ranges, and sf and fs | every block works and every row is met at all six; first edge at most 157.9 ps, ratio 2.293 to 2.406, sweep at most 1.96 ps rms and 4.22 ps peak, jitter at most 4.68 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring, commit 24adea3 |
+| Crossings of the supply and temperature ranges, and sf and fs | every block works and every row of the specification is met at every crossing run; first edge at most 158.9 ps, ratio 2.166 to 2.284, sweep at most 0.62 ps rms and 1.31 ps peak, jitter at most 4.69 ps (ff_hot_low); details in `doc/crossed_corners.rst` | `make crossed`, extracted ring, commit e051722 |
 
 Open items stand in `signoff/pending`.
 
