@@ -180,3 +180,7 @@ The first ideal ring for the switch-step deck's test chose each node's resistor 
 Logic die at 70% utilization missed setup at the slow library
 -------------------------------------------------------------
 To bring the macro's area estimate under its 10,000 um2 budget, the flow was run with a starting utilization of 70% in place of 60% (``signoff sim signoff/kaoringstamp.toml flow --corner tt``). The die fell from 68.0 x 68.0 to 63.1 x 63.1 um (3,982 um2), which would put the estimate at about 9,800 um2, but the cells ended at 90% of the core and setup at ss_n40C_1v60 missed by 0.364 ns, against 0.064 ns of slack at 60%, with hold and the fast library met and no route violation. The flow stays at 60%, and the estimate over budget stands in the datasheet.
+
+One conversion stopped on a vector it had not saved
+---------------------------------------------------
+``make conversion`` failed on a clean clone of commit 751d669 after its three runs, with "no such vector xtop.ref_clk". The sweep's control block had begun to write the clock buffers' outputs and ``fast`` for the first switches' latencies, and the sweep saved them, but the one-conversion script built its deck from the same control block without those saves. CI never runs that script, so nothing caught it. The script now saves what the sweep saves, and building any macro deck stops at once with the vectors' names when its control block writes one that the deck does not save.

@@ -92,6 +92,12 @@ def deck(title, view, header, netlist, vdd, t_end, pulses, grid, delays=None, te
         raise ValueError("the digital view needs its delays from the kit's Liberty")
     if not pulses:
         raise ValueError("a run needs at least one Start pulse")
+    # ngspice keeps only the saved vectors, and a wrdata of any other stops the run at its end
+    saved = {f"v({node})" for node in [*SAVED, *extra_saves]} | {"i(vsupply)"}
+    written = [vector for line in control if line.startswith("wrdata ") for vector in line.split()[2:]]
+    unsaved = [vector for vector in written if vector not in saved]
+    if unsaved:
+        raise ValueError(f"the control block writes {', '.join(unsaved)}, which the deck does not save")
     lines = [
         f"* {title}",
         f'.include "{header}"',

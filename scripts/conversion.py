@@ -46,9 +46,9 @@ def main():
     t_end = rise + 450e-9
     decks = calibration.decks(common, vdd)
     sys.path.insert(0, str(stimulus.ROOT / "benches"))
-    from sweep import conversion_control
+    from sweep import conversion_control, saves
     decks["conversion"] = stimulus.deck("kaoringstamp conversion", pulses=[(rise, rise + 5e-9)], grid=grid, t_end=t_end,
-                                        control=conversion_control(vdd, rise, t_end), **common)
+                                        extra_saves=saves(False), control=conversion_control(vdd, rise, t_end), **common)
     print(f"conversion: three runs in {folder}, a few minutes", flush=True)
     stimulus.prepare(folder, decks)
     runner.run_decks(decks, folder, expected=["waves.txt"])

@@ -82,6 +82,16 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.deck(pulses=[(75e-9, 70e-9)])
 
+    def test_written_vectors_are_saved(self):
+        print("deck: a control block may write only the saved vectors and the supply current")
+        control = stimulus.wrdata("waves.txt", [*stimulus.SAVED, "xtop.fast"], ["vsupply"])
+        text = self.deck(control=control, extra_saves=["xtop.fast"])
+        self.assertIn("v(xtop.fast) i(vsupply)", text)
+        with self.assertRaisesRegex(ValueError, r"v\(xtop\.fast\)"):
+            self.deck(control=control)
+        with self.assertRaisesRegex(ValueError, r"i\(vload\)"):
+            self.deck(control=stimulus.wrdata("waves.txt", ["start"], ["vload"]))
+
 
 if __name__ == "__main__":
     unittest.main()
