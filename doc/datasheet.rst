@@ -3,7 +3,7 @@ kaoringstamp datasheet
 
 kaoringstamp is the time interpolator of one channel of a time-of-flight PET readout chip, on SKY130 at 1.8 V. It measures the time from a Start edge, which the channel's discriminator gives, to the rising edge of the 100 MHz reference clock that follows it by 0.5 to 1.5 periods, to a few picoseconds. Two such channels and the chip's 16-bit main counter form a Nutt converter: you subtract the two channels' decoded times and add the main counter's count of reference periods between them, and the offset that both channels share cancels.
 
-The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is about 2.21 at tt (sweep calibration). It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is below 1 ps.
+The interpolator is cyclic, after section 4.1.3 of Keränen's thesis "High precision time-to-digital converters for applications requiring a wide measurement range" (University of Oulu, 2016). A ring oscillator starts from a frozen phase on the Start edge and runs at one of two frequencies, f_H or f_L, whose ratio is about 2.21 at tt (sweep calibration). It runs fast until a reference edge, slow until a ring edge, fast again until a reference edge, and so on. Each slow stretch amplifies the time left over from the last count by f_H/f_L, and the ring and reference counters quantize it in turn. Ten such cycles make a conversion, about 215 ns long, and the last step of the decoding is 1.34 ps at tt.
 
 Every figure below names the run that made it and says whether it comes from the model, from the schematic or from the extracted layout. The ring (sro_ring) is simulated from its extracted layout in every transistor bench. The receiver, buffers and divider driver are simulated from their schematics, with estimated wiring. The logic runs either as its synthesized kit cells in transistors (macro bench) or in its digital view with the kit's Liberty delays (sweep bench).
 
@@ -19,7 +19,7 @@ Pins
      - Function
    * - start
      - in
-     - Start edge from the discriminator, rising, at least 1 ns high. Ignored while a conversion runs and until the macro has re-armed; a Start that is still high at re-arm is ignored until it falls and rises again.
+     - Start edge from the discriminator, rising, at least 1 ns high. Drive it through at most 1 kOhm with an edge of 100 ps or faster (see Driving the Start pin). Ignored while a conversion runs and until the macro has re-armed; a Start that is still high at re-arm is ignored until it falls and rises again.
    * - clk_ref
      - in
      - 100 MHz reference clock, the chip's main counter clock.
@@ -50,6 +50,29 @@ Pins
 
 All outputs but div_out change on the rising edge of clk_ref. Register them on the falling edge, or on the next rising edge with the hold margin of your clock tree.
 
+Driving the Start pin
+---------------------
+
+The first-edge figures assume a Start source with a 100 ps edge through 1 kOhm, as in the ring bench. The pin carries start_rx's pass gate and, through it, start_fast and the ring's release gate, so its rising edge draws as much charge as 83 fF charged to the supply at tt, and 80 fF at ss_cold. A weaker source slows the pin's edge and delays the first ring edge. Copies of the ring bench with the Start source changed, each with a 60 ps edge at the buffer's input and the buffer on its own supply at the corner's voltage, gave these first edges at ss_cold (extracted ring, commit 751d669):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start source
+     - Pin edge, 20 to 80%
+     - First ring edge (limit 200 ps)
+   * - 100 ps edge through 1 kOhm
+     - 92 ps
+     - 181.4 ps
+   * - sky130_fd_sc_hd__buf_8
+     - 136 ps
+     - 199.2 ps
+   * - sky130_fd_sc_hd__buf_4
+     - 282 ps
+     - 230.8 ps
+
+A sky130_fd_sc_hd__buf_4 is too weak, and a buf_8 leaves no margin. Only ss_cold was run with the buffers.
+
 Timing
 ------
 
@@ -77,7 +100,7 @@ With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H from cali
     dt_start = sum over i = 0..8 of beta1^i * (beta2 * N_ro(i) - beta1 * N_ref(i))
              + beta1^9 * (beta2 * N_ro(9) - beta2)
 
-The last term takes the tenth ring residue at the middle of its slow period. The decoding step is beta1^9 * beta2 T_ref, 0.78 ps at tt. R_0 is the main counter's edge C_done less the sum of the ten reference counts, so the decoded time on the main counter's scale is
+The last term takes the tenth ring residue at the middle of its slow period. The decoding step is beta1^9 * beta2 T_ref, 1.34 ps at tt with the sweep's calibration of CI of commit 758ea69 (beta1 0.4528, beta2 0.1675). It is larger at the slow corner, where the ring is slower and its ratio lower: 2.62 ps at ss_cold, from the ring bench's f_H of 404.7 MHz and ratio of 2.141 (extracted ring, commit 751d669). R_0 is the main counter's edge C_done less the sum of the ten reference counts, so the decoded time on the main counter's scale is
 
 ::
 
@@ -282,6 +305,8 @@ Written by ``scripts/results_table.py`` from signoff's values and verdicts of CI
      - flow, routed logic, the corner's own ring period
 
 .. results_table end: performance
+
+The supply currents here and in the records below come from the logic's kit cells simulated from the kit's schematic netlists, with estimated junctions and no wiring, so a chip draws more supply current than these figures.
 
 In CI of commit 758ea69 the sweep's calibration at tt gave f_H 597.2 MHz and f_L 270.4 MHz (extracted ring). The records below come from runs outside CI, by the make targets named, on commit e051722, whose circuit is that of CI of commit 758ea69: the ring with its widened n switches, extracted, and the timing path to ``fast`` as transistors in every conversion.
 

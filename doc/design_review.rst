@@ -147,6 +147,11 @@ The plan was reviewed before any design work, from the specification and the pla
      - minor
      - Placement at 60% utilization (CORE_UTILIZATION 60, PLACE_DENSITY 0.70).
      - ``flow`` bench: a die of 68.0 x 68.0 um, 4,624 um2, holding 3,089 um2 of cells (76% of the core with the clock tree and repair buffers), routed with no violation and timed as in D10. In the datasheet's area table.
+   * - U1
+     - Start's drive was undocumented (a buf_4 fails the first edge at ss_cold), the decoding step read 0.8 ps for 1.34, and the supply figures' cells carry no wiring.
+     - minor
+     - Stated in the documents.
+     - Datasheet, Driving the Start pin.
 
 Records
 -------

@@ -35,7 +35,7 @@ With times in reference periods, beta1 = f_L/f_H and beta2 = f_ref/f_H, the Star
     dt_start = sum over i = 0..8 of beta1^i * (beta2 * N_ro(i) - beta1 * N_ref(i))
              + beta1^9 * (beta2 * N_ro(9) - beta1 * r)
 
-where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 0.8 ps at tt. The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
+where the last ring residue r is taken at the middle of its interval, r = beta2/beta1. The decoding step is beta1^10 T_L, 1.34 ps at tt with the sweep's calibration (f_H 597.2 MHz, f_L 270.4 MHz, CI of 758ea69), and larger at ss_cold, where the ring is slower and its ratio lower (see the datasheet). The chip's main counter finds R_0 by counting the sum of the ten reference counts back from done. `kaoringstamp/decode.py` implements the decoding.
 
 Each hand-over between the clock domains passes two flip-flops of the receiving domain, the first on the opposite edge. The ring side sees the reference flag half a reference period late, so that every E_i comes from a ring that has settled at f_L. `fast` is the XNOR of the two domain flags, and it leaves the logic through one named kit cell, a sky130_fd_sc_hd__buf_4 (`u_fast_driver`), which drives the ring's fast-line drivers. The ring counter runs free from the release, and two snapshots of it, frozen at E_i by flag_ring, carry the count to the reference side, which subtracts the snapshot before. All these delays are fixed and move only the offset.
 
@@ -51,7 +51,7 @@ The script takes every device width from `spice/sro_ring.spice`: the stage sizes
 
 | Pin | Direction | Function |
 |---|---|---|
-| start | in | Start edge from the discriminator, rising, at least 1 ns high |
+| start | in | Start edge from the discriminator, rising, at least 1 ns high. Drive it through at most 1 kOhm with an edge of 100 ps or faster, as the first-edge figures assume. A sky130_fd_sc_hd__buf_4 is too weak, and the first edge then fails its 200 ps row at ss_cold (see the datasheet). |
 | clk_ref | in | 100 MHz reference clock |
 | rst_n | in | asynchronous reset, low active |
 | test | in | test mode: ring held fast or slow by the Start level, divided onto div_out |
@@ -96,6 +96,8 @@ Written by `scripts/results_table.py` from signoff's values and verdicts of CI o
 | Setup / hold slack, fast Liberty corner, 5% derate | at least 0 ns | 0.501 / 0.104 ns | – | – | met | flow, routed logic, the corner's own ring period |
 
 <!-- results_table end: results -->
+
+The macro bench simulates the logic's kit cells from the kit's schematic netlists, with estimated junctions and no wiring, so a chip draws more supply current than the table's figure.
 
 The flow bench routes conv_ctrl on a die of 4,624 um2, with 3,070 um2 of cells at 75% of the core after the clock tree and timing repair, from a placement at 60% utilization (CI of 758ea69).
 
