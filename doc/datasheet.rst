@@ -71,7 +71,7 @@ The first-edge figures assume a Start source with a 100 ps edge through 1 kOhm, 
      - 282 ps
      - 230.8 ps
 
-A sky130_fd_sc_hd__buf_4 is too weak, and a buf_8 leaves no margin. Only ss_cold was run with the buffers.
+A sky130_fd_sc_hd__buf_4 is too weak, and a buf_8 leaves no margin. Rerun at half the time step (5 ps), the three first edges moved by at most 0.2 ps. Only ss_cold was run with the buffers.
 
 Timing
 ------
