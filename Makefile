@@ -49,11 +49,17 @@ $(BUILD)/spice/conv_ctrl_path.spice: $(BUILD)/synth/conv_ctrl.json rtl/conv_ctrl
 
 # Ring layout, drawn by a KLayout script
 PYTHON_EXE ?= /opt/eda/bin/python3
-layout: $(BUILD)/gds/sro_ring.gds
+layout: $(BUILD)/gds/sro_ring.gds $(BUILD)/gds/sro_ring.implants.txt
 
 $(BUILD)/gds/sro_ring.gds: layout/sro_ring.py spice/sro_ring.spice kaoringstamp/ring_sizes.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/sro_ring.py $@ spice/sro_ring.spice | tee $(BUILD)/gds/sro_ring.log
+
+# Implant enclosure of diffusion and tap (nsd.5a, psd.5a), a rule that the kit's KLayout deck
+# here does not hold; the report is written only when no edge is short
+$(BUILD)/gds/sro_ring.implants.txt: $(BUILD)/gds/sro_ring.gds layout/implant_check.py
+	$(PYTHON_EXE) layout/implant_check.py $< sro_ring | tee $@.part
+	mv $@.part $@
 
 # The datasheet's error plot from the last signoff run's sweep logs, committed
 SWEEP_LOGS := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/signoff/kaoringstamp/spec/sweep/$(corner)/command.log)

@@ -377,7 +377,7 @@ Area
      - Source
    * - sro_ring
      - 4,174 um2
-     - Drawn layout, 216.8 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``)
+     - Drawn layout, 216.8 x 19.3 um (``layout/sro_ring.py``), DRC clean and LVS matched (``signoff run signoff/sro_ring.toml``), with no diffusion or tap short of its implant's 0.125 um enclosure (nsd.5a, psd.5a, ``layout/implant_check.py`` in ``make layout``)
    * - conv_ctrl
      - 4,624 um2
      - Stock OpenROAD flow on sky130hd (``flow`` bench): a 68.0 x 68.0 um die at 60% starting utilization, holding 3,089 um2 of cells

@@ -184,3 +184,7 @@ To bring the macro's area estimate under its 10,000 um2 budget, the flow was run
 One conversion stopped on a vector it had not saved
 ---------------------------------------------------
 ``make conversion`` failed on a clean clone of commit 751d669 after its three runs, with "no such vector xtop.ref_clk". The sweep's control block had begun to write the clock buffers' outputs and ``fast`` for the first switches' latencies, and the sweep saved them, but the one-conversion script built its deck from the same control block without those saves. CI never runs that script, so nothing caught it. The script now saves what the sweep saves, and building any macro deck stops at once with the vectors' names when its control block writes one that the deck does not save.
+
+Tap implant flush with the row ends
+-----------------------------------
+Each cell drew its tap strips' implant exactly as long as the tap, so at the two ends of the ring's row, and at both ends of the release and driver blocks, the tap met the edge of its nsdm or psdm with no enclosure, where nsd.5a and psd.5a ask 0.125 um. The kit's KLayout deck on this machine has no such rule and Magic's only checks butted junctions, so signoff's DRC passed. The implant of every tap strip now runs 0.125 um past the cell's sides, the extracted netlist is unchanged byte for byte, and ``layout/implant_check.py`` checks the enclosure in ``make layout``.

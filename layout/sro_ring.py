@@ -41,6 +41,10 @@ N_TRACK = dict(out=1.62, sn=1.22, vnb=0.82)
 P_TRACK = dict(out=3.25, sp=3.85, vpa=4.45)
 MARGIN, GAP = 0.15, 0.30
 
+# Run a tap strip's implant past the cell sides, so that it still encloses the tap by 0.125 um
+# (nsd.5a, psd.5a) at a row end. Between abutting cells the two implants merge.
+IMPLANT_END = 0.125
+
 # Ring wiring on met3, below the centre for half B and mirrored for half A. From the centre
 # out: a vss shield, the rightward track, the leftward track, a vss shield and the fast line.
 # Every ring track thus has a shield on one side and another ring track on the other, at the
@@ -149,7 +153,7 @@ def tap_strip(cell, kind, y, width):
 def centre(cell, y, width):
     """The ntap and vdd rail between two p rows."""
     tap_strip(cell, "n", y, width)
-    box(cell, "nsdm", 0, y - 0.275, width, y + 0.275)
+    box(cell, "nsdm", -IMPLANT_END, y - 0.275, width + IMPLANT_END, y + 0.275)
 
     # Extend the nwell past the cell sides, so that the row's end devices keep 0.18 um of it.
     box(cell, "nwell", -0.2, y - 0.33, width + 0.2, y + 0.33)
@@ -221,7 +225,7 @@ class Rows:
                 box(self.cell, "met1", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
         if self.rail:
             tap_strip(self.cell, "p", sum(TAP) / 2, self.width)
-            box(self.cell, "psdm", 0, 0, self.width, 0.52)
+            box(self.cell, "psdm", -IMPLANT_END, 0, self.width + IMPLANT_END, 0.52)
         box(self.cell, "nsdm", 0, 0.52, self.width, N_TOP + 0.125)
         box(self.cell, "npc", 0, N_TOP + 0.11, self.width, P_BOTTOM - 0.11)
         box(self.cell, "nwell", -0.2, NWELL, self.width + 0.2, CENTRE)

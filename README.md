@@ -41,7 +41,7 @@ Each hand-over between the clock domains passes two flip-flops of the receiving 
 
 For calibration, TEST puts the macro in test mode. A Start edge then starts the ring, the level of the Start pin holds it fast (high) or slow (low), and the ring divided by 16 appears on `div_out`. The tester measures both divided frequencies and forms beta1 and beta2.
 
-The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 216.8 x 19.3 um, 4,174 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`).
+The ring is drawn by `layout/sro_ring.py`, a klayout.db script: 15 identical stages in one orientation, interleaved along one row (7, 8, 6, 9, ..., 14, 0) so that every ring node carries the same wiring, with a dummy stage at each end, the release gate on stage 0 and the fast-line drivers in the middle. It measures 216.8 x 19.3 um, 4,174 um2 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, `signoff run signoff/sro_ring.toml`). The kit's KLayout deck on this machine holds no rule for the implant's 0.125 um enclosure of diffusion and tap (nsd.5a, psd.5a), so `make layout` checks it with `layout/implant_check.py` and stops on a short edge. The drawn ring has none.
 
 The script takes every device width from `spice/sro_ring.spice`: the stage sizes from the defaults of `sro_stage`, the other widths as written. It stops with an error where a device, a default or a readable width is missing, so the drawing can never differ from the schematic. A width is split into equal fingers on the 5 nm grid, so choose widths that divide into few of them (18 um makes 6 p fingers, 18.5 um makes 10) to keep the stage pitch down. Each fast line is 1 um wide, and is widened away from the ring's centre, 0.1 um at a time, where its RC bound would otherwise exceed 2 ps.
 
@@ -151,7 +151,7 @@ The logic bench (`model/logic_tb.sv`) runs 716 conversions of the model, at rand
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: sro_ring, start_rx, ref_buf, ring_buf, div_drv, the top level kaoringstamp, and the digital view of conv_ctrl |
-| layout/ | the ring's klayout.db script, its picture script, and the configuration that extracts it for the build |
+| layout/ | the ring's klayout.db script, its implant enclosure check, its picture script, and the configuration that extracts it for the build |
 | model/ | the real-number model of the analog blocks around the RTL, and its testbenches: the sweep's, the logic bench, the reset test, calibration and Nutt |
 | flow/ | configuration, SDC and scripts for the stock OpenROAD flow on conv_ctrl |
 | rtl/ | conv_ctrl in SystemVerilog |
