@@ -2,7 +2,7 @@
 #
 # The kit's KLayout deck on this machine has no rule for nsd.5a or psd.5a, so the drawn ring is
 # checked here: every edge of n+ (p+) diffusion or tap lies at least 0.125 um inside nsdm (psdm),
-# except where it butts the other implant's diffusion or tap.
+# except where it butts the other implant's diffusion or tap. Diffusion in no implant fails the check.
 import sys
 
 import klayout.db as db
@@ -29,6 +29,13 @@ def errors(layout, cell):
     diffusion = (region(layout, cell, DIFF) + region(layout, cell, TAP)).merged()
     if diffusion.is_empty():
         raise CheckError(f"cell {cell.name} holds no diffusion or tap")
+
+    # refuse diffusion under neither implant, which no rule here would see
+    bare = diffusion - region(layout, cell, NSDM) - region(layout, cell, PSDM)
+    if not bare.is_empty():
+        corner = bare.bbox().p1
+        raise CheckError(f"cell {cell.name} has diffusion or tap in no implant, first at "
+                         f"({corner.x * layout.dbu:.3f}, {corner.y * layout.dbu:.3f})")
     distance = int(round(ENCLOSURE / layout.dbu))
     found = []
     for rule, (own, other) in RULES.items():

@@ -93,6 +93,12 @@ class ImplantCheckTest(unittest.TestCase):
             self.found([(implant_check.NSDM, 0, 0, 1, 1)])
 
 
+    def test_diffusion_in_no_implant_fails(self):
+        print("implant_check: a tap that no implant covers cannot be classed, and fails")
+        with self.assertRaises(implant_check.CheckError):
+            self.found(n_tap(0.125) + [(implant_check.DIFF, 3, 0, 4, 0.5)])
+
+
 class ImplantScriptTest(unittest.TestCase):
     def run_check(self, path, cell="top"):
         return subprocess.run([PYTHON_EXE, str(SCRIPT), str(path), cell], capture_output=True, text=True)
